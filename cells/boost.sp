@@ -39,7 +39,7 @@ xcl  X X VG VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xkup kick ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkdn kick ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * local inverter, so the en line keeps its own load
-xckg kick VG sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xckg VG kick sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 * 25 ff lifts a leaked vg near its operating point faster than the tail can slew it, and with its bottom
 * plate held by the inverter it shares the loop compensation with the capacitor in the sink
 

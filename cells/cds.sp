@@ -3,9 +3,9 @@
 
 * coupling and hold capacitors, bottom plates on col and vss
 * 1.75 pf, gain 0.82 with c2 and the parasitics
-xc1 COL a sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
+xc1 a COL sky130_fd_pr__cap_mim_m3_1 w=29.3 l=29.3
 * 0.33 pf, kt/c 112 uv rms
-xc2 VSS S sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xc2 S VSS sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 
 * clamp switch
 * 10 kohm with the pfet alone at vcl 2.3 v and vdda 3.0 v
@@ -19,8 +19,4 @@ xshsn a SHS  S VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=
 * equal to the nfet so the edge feedthrough cancels
 xshsp a SHSB S VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
-* bottom plate of c1, met3 over substrate
-cb_col COL VSS 30f
-* wire estimate
-cw_a a VSS 5f
 .ends

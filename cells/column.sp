@@ -1,5 +1,5 @@
 * column readout: one column from pixel to buffered cds output
-.subckt column VDDA VDDD VSS IREF VTEST PD COL OUT VCL EN_I SEL_I RST_I TX_I SELT_I RSTT_I SHR_I SHS_I
+.subckt column VDDA VDDD VSS IREF VTEST PD COL COLS OUT VCL EN_I SEL_I RST_I TX_I SELT_I RSTT_I SHR_I SHS_I
 
 * control shifters
 xls_en   EN_I   en   enb   VDDD VDDA VSS ls
@@ -15,14 +15,10 @@ xls_shs  SHS_I  shs  shsb  VDDD VDDA VSS ls
 xpix  PD tx rst sel COL VDDA VSS pixel
 xtpix VTEST rstt rsttb selt COL VDDA VSS tpixel
 
-* column sink
-xsink  COL x vg ibn en enb VSS sink
-xboost x vref vg vbp vbn vcn en enb VDDA VSS boost
-xbias  IREF en enb ibn vbp vbn vcn vb vref VCL VDDA VSS bias
-
-* sampling and output
-xcds COL VCL s shr shrb shs shsb VDDA VSS cds
-xbuf s OUT vb en enb VDDA VSS buf
+* sink, boost and cds, drawn as one cell; the boost output drives the cascode gate here
+xcore COL COLS vg vg ibn vbp vbn vcn vref VCL s shr shrb shs shsb en enb VDDA VSS core
+xbias IREF en enb ibn vbp vbn vcn vb vref VCL VDDA VSS bias
+xbuf  s OUT vb en enb VDDA VSS buf
 
 * wire estimate: control lines run the column's height, bias lines cross the block
 cw_en   en   VSS 20f

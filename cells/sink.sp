@@ -29,10 +29,7 @@ xm2  COL VG X VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 p
 * 0.25 ua/um, weak inversion, saturated from about 0.1 v at 85 c
 
 * loop compensation, bottom plate on vss
-xcg  VSS VG sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg  VG VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * 9 ff, with the boost's 25 ff kick capacitor puts the crossover at 1.1 to 1.3 f_col, below the folding and mirror poles
 
-* wire estimate
-cwx X VSS 2f
-cwg VG VSS 3f
 .ends
