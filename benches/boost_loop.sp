@@ -23,18 +23,17 @@ vfd  fdx 0 1.5
 rfd  fdx fd 1k
 xtp  fd sel 0 sel col vdda 0 tpixel
 ccol col 0 2p
-ccds col 0 0.35p
 
-* blocks, loop broken between the boost output vga and the cascode gate vg
-xsink  col x vg ibn en enb 0 sink
-xboost x vref vga vbp vbn vcn en enb vdda 0 boost
-xbias  iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
+* core in the settle phase (clamp open, sample closed), loop broken between the boost
+* output vga and the cascode gate vg; bias from its schematic
+.include $ROOT/cells/bias.sp
+xcore col col vg vga ibn vbp vbn vcn vref vcl s 0 vdda sel 0 en enb vdda 0 core
+xbias iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
 vi   vg vga dc 0 ac 0
 ii   0 vga dc 0 ac 0
 
-* next stages
+* next stage: buffer tail diode
 xtb  vb vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-ccl  vcl 0 2.5p
 
 .control
 * follower gate for the requested column level
@@ -47,12 +46,7 @@ if vfdset < -1e30
 end
 alter vfd dc = vfdset
 op
-print v(col) v(x) v(vref) v(vg) v(fd)
-let vxerr = abs(v(x) - v(vref))
-if vxerr > 0.05
-  echo "error: loop not regulating, x is $&vxerr v away from vref"
-  quit 1
-end
+print v(col) v(vref) v(vg) v(fd)
 
 * voltage injection, then current injection
 alter vi acmag=1
@@ -77,6 +71,10 @@ meas ac phase find loopph at=ugf
 let pm = 180 + phase
 let ugf_mhz = ugf/1e6
 let dc_db = loopdb[0]
+if dc_db < 20
+  echo "error: loop not regulating, dc loop gain $&dc_db db"
+  quit 1
+end
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "loop_dc_db = $&dc_db"

@@ -12,8 +12,9 @@ viref iref_src iref 0
 * test pixel level through the tester's source impedance
 rvtest vtest_src vtest 1k
 
-* column with its loads
-xcol vdda vddd 0 iref vtest pd col out vcl en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+* column with its loads; the sink's end of the column line joins it through the ammeter vcols
+xcol vdda vddd 0 iref vtest pd col cols out vcl en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+vcols col cols 0
 ccol col 0 2p
 cout out 0 1p
 rsh sh_src sh 1k

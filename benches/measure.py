@@ -136,14 +136,26 @@ def vddd_level():
 
 # bench figures
 
+SETTLE_DELAY = 1e-6
+FINAL_DELAY = 5e-6
+
+
 def figure_settle(folder):
-    t, c = load(folder / "settle.txt", ["col", "tx_i"])
-    vddd = vddd_level()
-    t_rise = crossing(t, c["tx_i"], 0.5 * vddd, rising=True)
-    t_fall = crossing(t, c["tx_i"], 0.5 * vddd, rising=False, after=t_rise)
-    err = settle_error(t, c["col"], t_fall, 1e-6, t[-1])
-    step = value_at(t, c["col"], t_rise) - value_at(t, c["col"], t[-1])
-    return {"err_mv": err * 1e3, "step_v": step}
+    t, c = load(folder / "settle.txt", ["col", "tx_i", "shs_i"])
+    half = 0.5 * vddd_level()
+    t_rise = crossing(t, c["tx_i"], half, rising=True)
+    t_fall = crossing(t, c["tx_i"], half, rising=False, after=t_rise)
+    t_final = t_fall + FINAL_DELAY
+
+    # the final value must come from the same settle phase, before the sample is held
+    t_hold = crossing(t, c["shs_i"], half, rising=False, after=t_fall)
+    if t_hold < t_final:
+        raise MeasureError(f"the sample is held {(t_hold - t_fall) * 1e6:.3g} us after tx falls, "
+                           f"before the final value at {FINAL_DELAY * 1e6:.3g} us")
+    err = settle_error(t, c["col"], t_fall, SETTLE_DELAY, t_final)
+    step = value_at(t, c["col"], t_rise) - value_at(t, c["col"], t_final)
+    drift = (value_at(t, c["col"], t_final) - value_at(t, c["col"], t_final - 2e-6)) / 2.0
+    return {"err_mv": err * 1e3, "step_v": step, "drift_mv_per_us": drift * 1e3}
 
 
 def figure_wake(folder, name="wake", read=2, clamp_level=True):
@@ -180,11 +192,11 @@ def figure_pd(folder):
             "v_iref_v": value_at(t, c["iref"], t1)}
 
 
-def read_outputs(t, c, vddd, reads):
-    """OUT at the middle of each read's valid cycle."""
+def read_outputs(t, c, vddd, reads, skip=0):
+    """OUT at the middle of each read's valid cycle, after some unmeasured reads."""
     half = 0.5 * vddd
     values = []
-    for n in range(1, reads + 1):
+    for n in range(skip + 1, skip + reads + 1):
         rise = crossing(t, c["valid"], half, rising=True, nth=n)
         fall = crossing(t, c["valid"], half, rising=False, after=rise)
         values.append(value_at(t, c["out"], 0.5 * (rise + fall)))
@@ -195,10 +207,10 @@ def figure_read(folder):
     t, c = load(folder / "read.txt", ["out", "valid", "col", "shr_i"])
     vddd = vddd_level()
     half = 0.5 * vddd
-    dark, bright, dark_after = read_outputs(t, c, vddd, 3)
+    dark, bright, dark_after = read_outputs(t, c, vddd, 3, skip=1)
 
     # column step of the bright read, from the end of the clamp to its valid cycle
-    clamp_end = crossing(t, c["shr_i"], half, rising=False, nth=2)
+    clamp_end = crossing(t, c["shr_i"], half, rising=False, nth=3)
     valid = crossing(t, c["valid"], half, rising=True, after=clamp_end)
     step = value_at(t, c["col"], clamp_end + 150e-9) - value_at(t, c["col"], valid + 100e-9)
     return {"swing_v": dark - bright, "lag_mv": (dark_after - dark) * 1e3,

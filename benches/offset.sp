@@ -4,6 +4,7 @@ offset: buffered cds output of a dark read, one mismatch sample
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 .param tr1=0.6u
 

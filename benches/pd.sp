@@ -4,6 +4,7 @@ pd: power-down current into VDDA, VDDD and IREF after a row read, reference appl
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * a read first, so that every held gate and latch starts power-down from its
 * operating state; the figure is the mean over the last 10 us of 30 us

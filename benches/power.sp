@@ -4,6 +4,7 @@ power: mean current into VDDA, VDDD and IREF over a bright row read that follows
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * The first read brings every held gate from the power-on state to its operating
 * point, so the figure is taken over the second.

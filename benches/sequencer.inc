@@ -11,10 +11,9 @@ rseq_test seq_test_s seq_test_a 1k
 aseq_in [seq_clk_a seq_rstn_a seq_start_a seq_test_a] [seq_clk seq_rstn seq_start seq_test] seq_adc
 .model seq_adc adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 
-* the sequencer; port order follows the module's declaration
+* the sequencer, whose build each deck names as the model seq_rtl; port order follows the module's declaration
 aseq [seq_clk seq_rstn seq_start seq_test]
 + [seq_en seq_sel seq_rst seq_tx seq_selt seq_rstt seq_shr seq_shs seq_busy seq_valid] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * outputs at vddd levels
 aseq_out [seq_en seq_sel seq_rst seq_tx seq_selt seq_rstt seq_shr seq_shs seq_busy seq_valid]

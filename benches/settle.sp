@@ -4,9 +4,10 @@ settle: column line 1 us after tx falls, for a 0.7 V step at tt
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_settle.vvp"]
 
-* the signal charge of the read bench; the record ends as valid falls, so the
-* final value is the column at the end of the read
+* The signal charge of the read bench.  This deck's sequencer build holds the
+* settle phase for 30 cycles, so that the final value is taken 5 us after tx falls.
 .param q_bright=6.83f
 .param tr1=0.6u
 
@@ -19,8 +20,8 @@ vvtest vtest_src 0 2.4
 .control
 set wr_singlescale
 set wr_vecnames
-save col tx_i
-tran 0.5n 4.39u
-wrdata settle.txt col tx_i
+save col tx_i shs_i
+tran 0.5n 9.6u
+wrdata settle.txt col tx_i shs_i
 .endc
 .end

@@ -13,14 +13,13 @@ iref pd 0 1u
 xpd  pd pd sup sup sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo  iref pd sup sup sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* blocks under test
-xsink  colm x vg ibn en enb 0 sink
-xboost x vref vg vbp vbn vcn en enb vdda 0 boost
-xbias  iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
+* core under test, clamped and sampling as in a read's clamp phase; bias from its schematic
+.include $ROOT/cells/bias.sp
+xcore col colm vg vg ibn vbp vbn vcn vref vcl s en enb en enb en enb vdda 0 core
+xbias iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
 
-* next stages: buffer tail diode and cds load on vcl
+* next stage: buffer tail diode
 xtb  vb vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-ccl  vcl 0 2.5p
 
 * column line, driven through 1 kohm, current read by the ammeter vm
 vcol src 0 0.8
@@ -54,19 +53,15 @@ if lo >= hi
   echo "error: column sweep did not cover 0.4 to 1.5 v"
   quit 1
 end
-let vxw = v(x)[lo,hi]
-if vecmax(vxw) > 0.5 | vecmin(vxw) < 0.05
-  echo "error: cascode source out of range, false operating point"
+let iw = icol[lo,hi]
+if vecmin(iw) < 2.5u | vecmax(iw) > 10u
+  echo "error: column current out of range, false operating point"
   quit 1
 end
-let iw = icol[lo,hi]
 let imax = vecmax(iw)
 let imin = vecmin(iw)
 let imean = mean(iw)
 let dev = (imax - imin) / imean * 100
-let m2w = vc[lo,hi] - vxw
-let vx_min = vecmin(vxw)
-let m2_min = vecmin(m2w)
 let icol_ua = imean * 1e6
 let vref_v = v(vref)[lo]
 let vcol_lo = vc[lo]
@@ -76,15 +71,13 @@ let vg_hi = v(vg)[hi]
 echo "dev_pct = $&dev"
 echo "i_col_ua = $&icol_ua"
 echo "vref_v = $&vref_v"
-echo "vx_min_v = $&vx_min"
-echo "m2_vds_min_v = $&m2_min"
 echo "vcol_lo_v = $&vcol_lo"
 echo "vcol_hi_v = $&vcol_hi"
 echo "vg_lo_v = $&vg_lo"
 echo "vg_hi_v = $&vg_hi"
 op
-print v(vref) v(x) v(vg) v(vcl) v(ibn) v(vbp) v(vbn) v(vcn) v(vb) v(iref)
-print v(xboost.fa) v(xboost.fb) v(xboost.ts) v(xbias.gl) v(xbias.gq)
+print v(vref) v(vg) v(vcl) v(ibn) v(vbp) v(vbn) v(vcn) v(vb) v(iref)
+print v(xbias.gl) v(xbias.gq)
 print i(vdda) i(vm)
 .endc
 .end

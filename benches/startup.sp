@@ -3,6 +3,7 @@ startup: first read after the supplies ramp, VDDA first in one column and VDDD f
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * Two columns share the sequencer, as an array's columns do, so that both supply
 * orders run in one record; d_cosim can't restart for a second transient.
@@ -28,11 +29,13 @@ xmref_din mref_d mref_d vbench_d vbench_d sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 a
 xmref_dout iref_d mref_d vbench_d vbench_d sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * columns with their loads and dark photodiodes
-xcola vdda_a vddd_a 0 iref_a vtest pd_a col_a out_a vcl_a en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+xcola vdda_a vddd_a 0 iref_a vtest pd_a col_a cols_a out_a vcl_a en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+vcols_a col_a cols_a 0
 ccol_a col_a 0 2p
 cout_a out_a 0 1p
 xpd_a pd_a sh 0 photodiode
-xcold vdda_d vddd_d 0 iref_d vtest pd_d col_d out_d vcl_d en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+xcold vdda_d vddd_d 0 iref_d vtest pd_d col_d cols_d out_d vcl_d en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+vcols_d col_d cols_d 0
 ccol_d col_d 0 2p
 cout_d out_d 0 1p
 xpd_d pd_d sh 0 photodiode
@@ -50,11 +53,11 @@ vseq_test seq_test_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save shs_i @m.xcola.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xcold.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save shs_i i(vcols_a) i(vcols_d)
 tran 2n 12.4u uic
-let i_col = @m.xcola.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i_col = i(vcols_a)
 wrdata startup_a_first.txt i_col shs_i
-let i_col = @m.xcold.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i_col = i(vcols_d)
 wrdata startup_d_first.txt i_col shs_i
 .endc
 .end

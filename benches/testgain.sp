@@ -4,6 +4,7 @@ testgain: test-path gain against pixel-path gain, at the same fd levels
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * The tester samples FD during the pixel read, at the instants where the
 * gains are taken, and plays those two levels back on VTEST in the test read,

@@ -4,6 +4,7 @@ wake: column current after 100 us of power-down, the pixel left dark by a satura
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * The first read empties FD to near 0 V, so the measured wake starts from the
 * stale diffusion of a long idle, and the held gates drift for 100 us before it.
@@ -23,9 +24,9 @@ vvtest vtest_src 0 2.4
 .control
 set wr_singlescale
 set wr_vecnames
-save col en_i shr_i shs_i vcl xcol.xpix.fd @m.xcol.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save col en_i shr_i shs_i vcl xcol.xpix.fd i(vcols)
 tran 2n 108.6u
-let i_col = @m.xcol.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i_col = i(vcols)
 let fd = v(xcol.xpix.fd)
 wrdata wake.txt i_col en_i shr_i shs_i vcl col fd
 .endc

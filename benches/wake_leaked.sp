@@ -4,6 +4,7 @@ wake_leaked: column current of the first read after a power-down of any length
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
 * The state that a long power-down leaves: the bias gates on the rails that their
 * power-down switches hold, the clamp level, its driver's gate, the column and X
@@ -11,7 +12,7 @@ wake_leaked: column current of the first read after a power-down of any length
 .param tr1=0.6u
 .ic v(xcol.ibn)=0 v(xcol.vbn)=0 v(xcol.vcn)=0 v(xcol.vg)=0 v(xcol.vb)=0 v(xcol.xbuf.vg)=0
 + v(xcol.vref)=0 v(vcl)=0 v(xcol.xbias.gq)=0 v(xcol.xbias.gl)=0 v(xcol.vbp)={vdd} v(xcol.xpix.fd)=0
-+ v(col)=0 v(xcol.x)=0
++ v(col)=0
 
 vseq_start seq_start_s 0 pwl(0 0 {tr1-100n} 0 {tr1-98n} {vddd} {tr1+100n} {vddd} {tr1+102n} 0)
 vseq_test seq_test_s 0 0
@@ -22,9 +23,9 @@ vvtest vtest_src 0 2.4
 .control
 set wr_singlescale
 set wr_vecnames
-save col en_i shs_i @m.xcol.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+save col en_i shs_i i(vcols)
 tran 1n 4.6u
-let i_col = @m.xcol.xsink.xm2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let i_col = i(vcols)
 wrdata wake_leaked.txt i_col en_i shs_i col
 .endc
 .end

@@ -27,10 +27,8 @@ rshs shss shs 1k
 rshsb shsbs shsb 1k
 rcol col_src col 1k
 
-xsink col x vg ibn en enb 0 sink
-xboost x vref vg vbp vbn vcn en enb vdda 0 boost
+xcore col col vg vg ibn vbp vbn vcn vref vcl s shr shrb shs shsb en enb vdda 0 core
 xbias iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
-xcds col vcl s shr shrb shs shsb vdda 0 cds
 xbuf s out vb en enb vdda 0 buf
 ccol col 0 2p
 cout out 0 1p

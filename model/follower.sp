@@ -17,12 +17,11 @@ iref_in mref 0 1u
 xmref_in mref mref vbench vbench sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmref_out iref mref vbench vbench sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* test pixel on the column with the sink and its biases, the buffer as the vb load
+* test pixel on the column with the core and its biases, the buffer as the vb load
 vvtest vtest_src 0 2.4
 rvtest vtest_src vtest 1k
 xtp vtest selt rsttb selt col vdda 0 tpixel
-xsink col x vg ibn en enb 0 sink
-xboost x vref vg vbp vbn vcn en enb vdda 0 boost
+xcore col col vg vg ibn vbp vbn vcn vref vcl s en enb en enb en enb vdda 0 core
 xbias iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
 xbuf vcl out vb en enb vdda 0 buf
 ccol col 0 2p

@@ -4,11 +4,16 @@ IVERILOG ?= iverilog
 RTL_BUILD := build/rtl
 
 .PHONY: rtl
-rtl: $(RTL_BUILD)/seq.vvp
+rtl: $(RTL_BUILD)/seq.vvp $(RTL_BUILD)/seq_settle.vvp
 
 $(RTL_BUILD)/seq.vvp: rtl/seq.sv
 	mkdir -p $(RTL_BUILD)
 	$(IVERILOG) -g2012 -o $@ -s seq $<
+
+# the settle bench's build: a settle phase of 6 us, so that the column's final value is seen
+$(RTL_BUILD)/seq_settle.vvp: rtl/seq.sv
+	mkdir -p $(RTL_BUILD)
+	$(IVERILOG) -g2012 -P seq.SETTLE_CYCLES=30 -o $@ -s seq $<
 
 # reset test in Icarus: prints the number of unknown output bits
 .PHONY: seq-reset

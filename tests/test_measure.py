@@ -99,8 +99,8 @@ def test_nan_fails(tmp_path):
 # bench figures on synthetic records
 
 def read_record(tmp_path, outs, vddd=1.8):
-    """Three valid pulses, OUT stepping to each value of outs in turn."""
-    t = np.linspace(0, 30e-6, 30001)
+    """Valid pulses, OUT stepping to each value of outs in turn; the first read is unmeasured."""
+    t = np.linspace(0, 40e-6, 40001)
     valid = np.zeros_like(t)
     out = np.full_like(t, outs[0])
     for n, level in enumerate(outs):
@@ -118,22 +118,30 @@ def read_record(tmp_path, outs, vddd=1.8):
 
 def test_read_swing_known(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    read_record(tmp_path, [2.1, 1.5, 2.098])
+    read_record(tmp_path, [1.0, 2.1, 1.5, 2.098])
     figures = measure.figure_read(tmp_path)
     assert figures["swing_v"] == pytest.approx(0.6, abs=1e-9)
     assert figures["lag_mv"] == pytest.approx(-2.0, abs=1e-6)
-    assert figures["col_step_v"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["col_step_v"] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_read_skips_the_first_read(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    read_record(tmp_path, [1.5, 2.1, 1.5, 2.1])
+    figures = measure.figure_read(tmp_path)
+    assert figures["swing_v"] == pytest.approx(0.6, abs=1e-9)
+    assert figures["out_dark_v"] == pytest.approx(2.1, abs=1e-9)
 
 
 def test_read_swing_sign(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    read_record(tmp_path, [1.5, 2.1, 1.5])
+    read_record(tmp_path, [2.1, 1.5, 2.1, 1.5])
     assert measure.figure_read(tmp_path)["swing_v"] == pytest.approx(-0.6, abs=1e-9)
 
 
 def test_read_without_vddd_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
-    read_record(tmp_path, [2.1, 1.5, 2.1])
+    read_record(tmp_path, [2.1, 2.1, 1.5, 2.1])
     with pytest.raises(measure.MeasureError):
         measure.figure_read(tmp_path)
 
@@ -245,14 +253,35 @@ def test_testgain_known_in_both_orders(tmp_path, monkeypatch, gains, error):
     assert figures["g_pixel"] == pytest.approx(gains[0], rel=1e-6)
 
 
+def settle_record(path, tau, drift, hold=8.0e-6, vddd=1.8):
+    """TX high from 1.0 to 1.4 us, the column stepping 0.7 V with a time constant and a drift."""
+    t = np.linspace(0, 9e-6, 90001)
+    tx = np.where((t > 1e-6) & (t < 1.4e-6), vddd, 0.0)
+    shs = np.where(t < hold, vddd, 0.0)
+    after = np.clip(t - 1e-6, 0, None)
+    col = 1.9 - 0.7 * (1 - np.exp(-after / tau)) + drift * after
+    write(path, ["time", "col", "tx_i", "shs_i"], [t, col, tx, shs])
+
+
 def test_settle_figure_of_known_step(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    t = np.linspace(0, 4e-6, 400001)
-    tx = np.where((t > 1e-6) & (t < 1.4e-6), 1.8, 0.0)
-    tau = 100e-9
-    col = 1.9 - 0.7 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / tau))
-    write(tmp_path / "settle.txt", ["time", "col", "tx_i"], [t, col, tx])
+    settle_record(tmp_path / "settle.txt", 300e-9, 0.0)
     figures = measure.figure_settle(tmp_path)
-    expected = 0.7 * (math.exp(-14) - math.exp(-30)) * 1e3
-    assert figures["err_mv"] == pytest.approx(expected, rel=1e-2)
-    assert figures["step_v"] == pytest.approx(0.7, rel=1e-4)
+    expected = 0.7 * (math.exp(-1.4e-6 / 300e-9) - math.exp(-5.4e-6 / 300e-9)) * 1e3
+    assert figures["err_mv"] == pytest.approx(expected, rel=1e-3)
+    assert figures["step_v"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_settle_sees_a_drift_over_four_us(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    settle_record(tmp_path / "settle.txt", 20e-9, -1e3)
+    figures = measure.figure_settle(tmp_path)
+    assert figures["err_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["drift_mv_per_us"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_settle_fails_when_the_sample_is_held_before_the_final_value(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    settle_record(tmp_path / "settle.txt", 100e-9, 0.0, hold=3.0e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.figure_settle(tmp_path)
