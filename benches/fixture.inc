@@ -19,3 +19,12 @@ ccol col 0 2p
 cout out 0 1p
 rsh sh_src sh 1k
 xpd pd sh 0 photodiode
+
+* signal charge of a bright read, set at tt for a 0.7 V column step on the extracted core and kept at
+* every corner
+.param q_bright=6.89f
+
+* Start the photodiode at its reset level, the transfer gate's barrier at tt. Its only path to a
+* supply is the subthreshold shutter, so an operating point that ngspice reaches by source stepping
+* left it 0.3 V low, and the bright read's step with it.
+.ic v(pd)={vdd-0.43}

@@ -8,7 +8,6 @@ power: mean current into VDDA, VDDD and IREF over a bright row read that follows
 
 * The first read brings every held gate from the power-on state to its operating
 * point, so the figure is taken over the second.
-.param q_bright=6.83f
 .param tr1=0.6u tr2=5.4u
 
 vseq_start seq_start_s 0 pwl(0 0

@@ -6,8 +6,6 @@ read: whole column with the sequencer in the loop, dark, bright and dark row rea
 .include $ROOT/benches/sequencer.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
-* signal charge of the bright read, set at tt for a 0.7 V column step and kept at every corner
-.param q_bright=6.83f
 * the first read only brings the column from its power-on state, as a read in an array follows another
 .param tr0=0.6u tr1=5.4u tr2=10.2u tr3=15.0u
 

@@ -8,7 +8,6 @@ settle: column line 1 us after tx falls, for a 0.7 V step at tt
 
 * The signal charge of the read bench.  This deck's sequencer build holds the
 * settle phase for 30 cycles, so that the final value is taken 5 us after tx falls.
-.param q_bright=6.83f
 .param tr1=0.6u
 
 vseq_start seq_start_s 0 pwl(0 0 {tr1-100n} 0 {tr1-98n} {vddd} {tr1+100n} {vddd} {tr1+102n} 0)

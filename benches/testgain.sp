@@ -10,7 +10,6 @@ testgain: test-path gain against pixel-path gain, at the same fd levels
 * gains are taken, and plays those two levels back on VTEST in the test read,
 * stepping during its transfer phase.  d_cosim can't restart for a second
 * transient, so both reads share one record.
-.param q_bright=6.83f
 .param tr1=0.6u tr2=5.4u
 
 vseq_start seq_start_s 0 pwl(0 0
