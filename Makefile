@@ -4,9 +4,9 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_cold_high_supply x_ff_hot_low_supply x_ss_hot_fast_passives x_ff_cold_slow_passives
 CROSSING_BENCHES := sink_sweep boost_loop buf_loop read settle startup
 
-.PHONY: all setup gmid sizing rtl read plots crossings datasheet test clean
+.PHONY: all setup gmid sizing rtl layout read plots crossings datasheet test clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -14,6 +14,10 @@ setup:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 include rtl/rtl.mk
+
+# drawn core, from its script; the GDS is never committed
+layout:
+	$(PYTHON) layout/core.py build/gds/core.gds
 
 gmid:
 	$(PYTHON) sizing/gmid.py --corners $(CORNERS)
@@ -24,18 +28,19 @@ sizing: gmid
 	$(PYTHON) sizing/ls.py
 
 # row read at tt, with its plot
-read: setup rtl
+read: setup rtl layout
 	signoff sim $(CONFIG) read --corner tt
 	$(PYTHON) doc/plot.py read build/signoff/column.sim.read/spec/read/tt doc/plots/read_tt.png
 
-plots: setup rtl
+plots: setup rtl layout
+	$${PYTHON_EXE:-python3} layout/png.py build/gds/core.gds doc/plots/core_layout.png
 	signoff sim $(CONFIG) read --corner tt
 	$(PYTHON) doc/plot.py read build/signoff/column.sim.read/spec/read/tt doc/plots/read_tt.png
 	signoff sim $(CONFIG) sink_sweep
 	$(PYTHON) doc/plot.py sink build/signoff/column.sim.sink_sweep/spec/sink_sweep doc/plots/sink_sweep.png
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
-crossings: setup rtl
+crossings: setup rtl layout
 	rm -f build/crossings.log
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 \
@@ -46,8 +51,9 @@ crossings: setup rtl
 datasheet:
 	$(PYTHON) doc/datasheet.py build/signoff/column/spec/values.csv doc/datasheet.rst
 
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending

@@ -22,9 +22,7 @@ xpd pd sh 0 photodiode
 
 * signal charge of a bright read, set at tt for a 0.7 V column step on the extracted core and kept at
 * every corner
-.param q_bright=6.89f
+.param q_bright=7.6f
 
-* Start the photodiode at its reset level, the transfer gate's barrier at tt. Its only path to a
-* supply is the subthreshold shutter, so an operating point that ngspice reaches by source stepping
-* left it 0.3 V low, and the bright read's step with it.
-.ic v(pd)={vdd-0.43}
+* photodiode reset level, 0.15 V below the transfer gate's barrier at tt
+.param vpd_reset={vdd-0.6}

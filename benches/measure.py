@@ -220,7 +220,7 @@ def figure_read(folder):
 def figure_offset(folder, clamp_level):
     t, c = load(folder / "offset.txt", ["out", "valid"])
     vddd = vddd_level()
-    (out,) = read_outputs(t, c, vddd, 1)
+    (out,) = read_outputs(t, c, vddd, 1, skip=1)
     return {"vos_mv": (out - clamp_level) * 1e3}
 
 

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the column was designed, with its cause and its fix.  Figures
-are from the schematic benches named in each entry.  An entry whose fix is not in yet says so,
+are from the benches named in each entry, on the schematic until the core was drawn and on its
+extraction after.  An entry whose fix is not in yet says so,
 and its row stands in ``signoff/pending``.
 
 Boost loop phase margin of the first cut
@@ -96,3 +97,29 @@ Kick landing that depends on the power-down's length
     moved onto the buffer's own tail gate.  Every wake now lands from the same state, the read
     after 1 s of power-down draws 14.4 uA at tt and 15.9 uA at ff_hot, and ``wake_leaked``
     gives 60 to 291 ns (worst at ss_cold).
+
+Boost block spacing errors
+    The first boost layout failed DRC with 48 errors in KLayout and Magic: tap and licon spacing
+    where its two n-well guard rings met, and a metal-3 track under the minimum area.  Cause:
+    the second ring was placed 0.04 um from the first instead of sharing its side, and a net
+    with one landing got a track 0.4 um long.  Fix: abutting rings share one tap side, and every
+    track is at least 0.8 um long.
+
+Hold-capacitor fault that broke LVS
+    With the hold capacitor drawn at the coupling capacitor's size, as the planted fault does,
+    LVS of the core failed on node A.  Cause: the taller hold plate lifted the switch rows, and
+    A's metal-4 strap then ran above the coupling plate instead of onto it.  Fix: the coupling
+    capacitor rises with the switch rows, so the fault's layout is as clean as the product's and
+    its extraction carries the smaller gain.
+
+Bright read step that depended on the operating point
+    With the core extracted, the same signal charge stepped the column by 0.585 V at tt, against
+    0.691 V with the core on the schematic (``read``).  Cause: the bench photodiode's only path
+    to a supply was its shutter device in subthreshold, so its level at time zero was whatever
+    the operating point reached, 2.87 V on one netlist and 2.58 V on the other by source
+    stepping, and no read afterwards brought it back.  The charge first fills the junction down
+    to the floating diffusion's level, so the step moved with it.  The same level varied between
+    mismatch samples and dominated ``offset`` (sigma 2.7 to 5.6 mV over four trials).  Fix: the
+    shutter's drain sits below the transfer gate's barrier and resets the junction hard, and the
+    signal charge is set again for a 0.7 V column step at tt on the extracted core.
+

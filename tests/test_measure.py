@@ -218,11 +218,12 @@ def test_wake_leaked_takes_the_first_read(tmp_path, monkeypatch):
     assert figures["t_ns"] == pytest.approx(100 * math.log(100), rel=2e-3)
 
 
-def test_offset_against_a_fixed_clamp_level(tmp_path, monkeypatch):
+def test_offset_against_a_fixed_clamp_level_after_the_first_read(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     t = np.linspace(0, 5e-6, 5001)
-    valid = np.where((t > 4e-6) & (t < 4.2e-6), 1.8, 0.0)
-    out = np.full_like(t, 2.275)
+    first = (t > 2e-6) & (t < 2.2e-6)
+    valid = np.where(first | ((t > 4e-6) & (t < 4.2e-6)), 1.8, 0.0)
+    out = np.where(t < 3e-6, 2.4, 2.275)
     write(tmp_path / "offset.txt", ["time", "out", "valid"], [t, out, valid])
     assert measure.figure_offset(tmp_path, 2.272)["vos_mv"] == pytest.approx(3.0, abs=1e-6)
 
