@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before design work, and a second set of cases (P1 and P2) was read
 against it later.  Each finding below held for the plan.  S1 was found in simulation, and its
 fix, a change to the row read, was reviewed in the same way.  K1 to K3 came from the review of
-the start-up kick that fixed P1.  The table gives the failing case, its
+the start-up kick that fixed P1.  V1 to V6 came from a review of the landed column by
+simulation, and X1 to X3 from the review of the drawn-core plan.  The table gives the failing case, its
 severity, the fix (or the reason for none) and the bench or test that covers it.  Bench names are
 those of ``signoff/column.toml``, and every bench runs at all five corners unless the row says
 otherwise.
@@ -154,3 +155,62 @@ otherwise.
      - Open.  A kick whose plate returns to its gate's own reference while enabled, or kick
        inverters on a filtered supply, would remove it.
      - An AC run from VDDA to the column current, outside CI
+   * - V1
+     - ngspice's default gmin (1e-12 S) across the transfer and reset junctions drained FD by
+       0.55 mV/us at ss_cold, so the column moved 2.1 to 5.1 mV between 1 and 6 us after TX fell.
+       The FD leakage of 1.4 mV/us at ff_hot once given here was mostly this artefact.
+     - Every figure on a floating node carried a simulator current
+     - gmin of 1e-15 S in every configuration.  FD then leaks about 0.036 mV/us at the column at
+       ff_hot.  Where an operating point left a node undefined, the bench starts from a defined
+       state (V5, and the photodiode's hard reset).
+     - ``settle`` and ``read`` at every corner
+   * - V2
+     - ``settle`` took its final value 290 ns after the instant it judged, so a slow tail read
+       about 40 % low.
+     - The binding settling row could not see what it bounds
+     - ``settle`` runs a sequencer built with a 30-cycle settle phase and takes the final value
+       5 us after TX falls.
+     - ``settle`` at every corner, on the extracted core
+   * - V3
+     - OUT follows VDDA: 10 mV at 1.37 MHz moves a dark read by 4.3 to 6.4 mV.
+     - No row covers supply rejection
+     - Open, the subject of the next issue.  It joins K3.
+     - Not covered yet
+   * - V4
+     - The model bench's eight levels cover the upper part of the swing only.
+     - The agreement row covers part of the swing
+     - Open, the subject of the next issue.
+     - ``model`` (upper part of the swing)
+   * - V5
+     - The dark reference of ``read`` was the first read after time zero, whose clamp level sits
+       up to 84 mV off at ss_cold.  The same held for ``offset``, whose samples began from
+       different operating points.
+     - Swing, lag and offset rested on a read that no array makes
+     - ``read`` and ``offset`` begin with one read that is not measured.  ``testgain`` takes each
+       gain within its own read, and ``power`` its current over the second read.
+     - ``read`` at every corner, ``offset`` over 30 samples at tt
+   * - V6
+     - The offset sigma of the 30 fixed seeds read low (2.08 mV, against 2.54 mV over 100 samples).
+     - Margin
+     - The offset is taken after an unmeasured read, and ``make offset100`` runs 100 samples at
+       tt outside CI, recorded in the datasheet.
+     - ``offset`` (30 samples, CI), ``make offset100``
+   * - X1
+     - Benches that probed the sink's devices by schematic name fail on the extraction.
+     - The landing that draws the core would fail
+     - The column current is read on the zero-volt source ``vcols`` between COL and the sink's
+       own column port COLS, and no ``.ic`` names a net inside the core.
+     - ``wake``, ``wake_leaked``, ``startup``, ``power``, ``sink_sweep`` on the extracted core
+   * - X2
+     - The hold-capacitor fault patched the schematic only, so the extracted read kept its gain.
+     - The faults check would fail
+     - The patch changes ``cells/cds.sp`` and the hold plate in ``layout/cds.py`` together, and
+       the fault rebuilds the layout.
+     - The ``hold_capacitor_size`` fault of ``signoff/column.toml``
+   * - X3
+     - MIM terminals in the schematic put the bottom plate on the wrong node for LVS.
+     - LVS failure or gain loss
+     - Each MIM is written top plate first (``xc1 a COL``, ``xc2 S VSS``, VG first on the VG
+       capacitors), and the drawn cells lost their wire and plate estimates.
+     - LVS of ``signoff/core.toml``, ``read`` on the extracted core
+

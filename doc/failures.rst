@@ -123,3 +123,16 @@ Bright read step that depended on the operating point
     shutter's drain sits below the transfer gate's barrier and resets the junction hard, and the
     signal charge is set again for a 0.7 V column step at tt on the extracted core.
 
+Boost phase margin on the extracted core
+    With the core extracted, the boost loop's phase margin fell from 66 to 72 degrees on the
+    schematic to 55.2 to 61.7 degrees (``boost_loop``, worst at ff_cold with a 1.5 V column),
+    against the 55 degree limit.  Cause: about 20 fF of wiring on X, the loop's non-dominant
+    node, from the routes between the sink and the boost amplifier.  Three attempts were made
+    and recorded.  A 34 fF compensation capacitor on VG gave 60.1 degrees, but the wake-up from
+    leaked gates then took 603 ns at ss_cold (``wake_leaked``, limit 500 ns), because the kick
+    lands VG lower.  A 36 fF kick capacitor on VG with it gave 544 ns, and larger kicks on VBN
+    and VCN as well gave 541 to 565 ns.  With the 9 fF capacitor and 25 fF kick kept, both rows
+    are met, the phase margin by 0.2 degrees and the leaked wake-up by 20 ns.  Not fixed: a
+    shorter X route, which would need the sink and the boost pair side by side, would restore
+    the margin.
+

@@ -13,6 +13,7 @@ LAYER = {
     "met4": (71, 20), "capm": (89, 44), "hvi": (75, 20), "hvntm": (125, 20),
     "nsdm": (93, 44), "psdm": (94, 20),
 }
+COMP_SIDE = 2.0
 TEXT = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # cut, cut size, lower and upper pad (square) for each via from metal k to k + 1
@@ -116,7 +117,7 @@ def draw_sink(lib: gdstk.Library, units: Path) -> tuple:
         "sink_s1": (nfet, {"w": 5, "l": 0.5, "nf": 2, **thin}),
         "sink_rx": (nfet, {"w": 0.42, "l": 0.5, "nf": 1, **thin}),
         "sink_m2": (nfet, {"w": 5, "l": 1, "nf": 4, **thin}),
-        "sink_cg": ("cap_mim_m3_1", {"w": 2, "l": 2}),
+        "sink_cg": ("cap_mim_m3_1", {"w": COMP_SIDE, "l": COMP_SIDE}),
     })
     for unit in cells.values():
         lib.add(unit)
@@ -260,10 +261,11 @@ def draw_sink(lib: gdstk.Library, units: Path) -> tuple:
             span.setdefault(net, []).append(x)
 
     # compensation cap over the top right dummy, bottom plate down to it
-    cap_x, cap_y = 12.3, 4 * pitch_y + 1.88
+    # over the top right dummies, its plate 1.34 um clear of the IBN trunk
+    cap_x, cap_y = 16.6 - (COMP_SIDE + 1.86), 4 * pitch_y + 1.88
     cell.add(gdstk.Reference(cells["sink_cg"], (cap_x, cap_y)))
-    via_stack(cell, cap_x + 2.8, cap_y + 1.2, "met1", "met3")
-    vg_x = cap_x + 1.2
+    via_stack(cell, cap_x + COMP_SIDE + 0.8, cap_y + 1.2, "met1", "met3")
+    vg_x = cap_x + 0.2 + COMP_SIDE / 2
     rect(cell, "met4", vg_x - 0.3, cap_y + 1.5, vg_x + 0.3, track["VG"] + 0.2)
     box(cell, "via3", vg_x, track["VG"], 0.2, 0.2)
     span["VG"].append(vg_x)
