@@ -4,7 +4,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_cold_high_supply x_ff_hot_low_supply x_ss_hot_fast_passives x_ff_cold_slow_passives
 CROSSING_BENCHES := sink_sweep boost_loop buf_loop read settle startup
 
-.PHONY: all setup gmid sizing rtl layout read plots crossings datasheet test clean
+.PHONY: all setup gmid sizing rtl layout read plots crossings offset100 datasheet test clean
 
 all: rtl layout
 
@@ -47,9 +47,14 @@ crossings: setup rtl layout
 	  || echo "$$bench $$corner: run failed" >> build/crossings.log; done; done
 	grep -E "^(row|[a-z_]+ x_)|run failed" build/crossings.log
 
+# the offset row over 100 mismatch samples at tt, outside CI
+offset100: setup rtl layout
+	signoff sim $(CONFIG) offset --corner tt --samples 100 --out build/signoff/offset100 | tee build/offset100.log
+
 # from the figures of the last signoff run
 datasheet:
-	$(PYTHON) doc/datasheet.py build/signoff/column/spec/values.csv doc/datasheet.rst
+	$(PYTHON) doc/datasheet.py build/signoff/column/spec/values.csv build/signoff/core/spec/values.csv \
+	  build/offset100.log doc/datasheet.rst
 
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests

@@ -13,9 +13,9 @@ xmb  fb VREF ts VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 * 0.25 ua each, 0.025 ua/um, gm/id near 20
 
 * current sinks
-xna  na VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xnb  nb VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* 0.5 ua, half the density of the 1 ua reference diode
+xna  na VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb  nb VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.8 ua, so the cascodes carry 0.55 ua and the folding poles clear the drawn core's wiring
 xsa  fa EN na VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb  fb EN nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -125,14 +125,21 @@ Bright read step that depended on the operating point
 
 Boost phase margin on the extracted core
     With the core extracted, the boost loop's phase margin fell from 66 to 72 degrees on the
-    schematic to 55.2 to 61.7 degrees (``boost_loop``, worst at ff_cold with a 1.5 V column),
-    against the 55 degree limit.  Cause: about 20 fF of wiring on X, the loop's non-dominant
-    node, from the routes between the sink and the boost amplifier.  Three attempts were made
-    and recorded.  A 34 fF compensation capacitor on VG gave 60.1 degrees, but the wake-up from
-    leaked gates then took 603 ns at ss_cold (``wake_leaked``, limit 500 ns), because the kick
-    lands VG lower.  A 36 fF kick capacitor on VG with it gave 544 ns, and larger kicks on VBN
-    and VCN as well gave 541 to 565 ns.  With the 9 fF capacitor and 25 fF kick kept, both rows
-    are met, the phase margin by 0.2 degrees and the leaked wake-up by 20 ns.  Not fixed: a
-    shorter X route, which would need the sink and the boost pair side by side, would restore
-    the margin.
+    schematic to 55.2 to 61.8 degrees (``boost_loop``, worst at ff_cold with a 1.5 V column),
+    against the 55 degree limit, and the wake-up from leaked gates at ss_cold rose from 291 to
+    485 ns (``wake_leaked``, limit 500 ns).  Cause: 11 to 14 fF of wiring on each folding node
+    and on the mirror node, from the routes between the boost's two tiers, against cascodes that
+    carried 0.25 uA.  A 34 fF compensation capacitor on VG gave 60.1 degrees, but the leaked
+    wake-up then took 603 ns at ss_cold because the kick landed VG lower, and larger kicks on
+    VG, VBN and VCN left it at 541 to 565 ns.  Fix: the boost's current sinks went from w=2.5 to
+    w=4 (0.5 to 0.8 uA), so the cascodes carry 0.55 uA and the folding and mirror poles rise
+    with their gm.  The margin is 65.3 degrees at ff_cold, the leaked wake-up 342 ns at
+    ss_cold, and the active current rises by about 0.6 uA.
+
+A core layout that changed from build to build
+    Two builds of the same script gave cores whose boost routing differed, so the extracted
+    figures could move between a designer's run and CI.  Cause: the boost script ordered the
+    nets that cross between its tiers by their mean position, and broke ties in the order of a
+    Python set, which changes with each process's string hashing.  Fix: the net's name breaks the
+    tie, and three builds now give the same geometry.
 

@@ -1,9 +1,8 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
+
+from units import generate
 
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -59,19 +58,7 @@ def via(cell, level, x, y):
 # magic unit generator
 def magic_units(specs, units: Path):
     """specs: {name: (device, params)}; writes units/NAME.gds with Magic and returns the device cells"""
-    units.mkdir(parents=True, exist_ok=True)
-    script = []
-    for name, (device, params) in specs.items():
-        script += [f"load {name} -silent", "box 0 0 0 0",
-                   f"set p [sky130::sky130_fd_pr__{device}_defaults]"]
-        script += [f"dict set p {key} {value}" for key, value in params.items()]
-        script += [f"magic::gencell sky130::sky130_fd_pr__{device} u1 {{*}}$p",
-                   f"gds write {units / name}.gds"]
-    script.append("quit -noprompt")
-    (units / "gen.tcl").write_text("\n".join(script) + "\n")
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "gen.tcl"],
-                   cwd=units, check=True, capture_output=True)
+    generate(specs, units)
     cells = {}
     for name in specs:
         source = gdstk.read_gds(units / f"{name}.gds")
@@ -184,8 +171,8 @@ PMOS_LOAD = [
     ("pin", "EN", 0.4),
 ]
 NMOS = [
-    ("xna", NFET, 2.5, 2, "VSS", "VBN", "na"),
-    ("xnb", NFET, 2.5, 2, "VSS", "VBN", "nb"),
+    ("xna", NFET, 4, 2, "VSS", "VBN", "na"),
+    ("xnb", NFET, 4, 2, "VSS", "VBN", "nb"),
     ("xsa", NFET, 1, 0.5, "na", "EN", "fa"),
     ("xsb", NFET, 1, 0.5, "nb", "EN", "fb"),
     ("xca", NFET, 2, 0.5, "fa", "VCN", "VG"),
@@ -364,7 +351,9 @@ def draw_boost(lib: gdstk.Library, units: Path):
     # met4 feedthroughs from the lower channel to the upper one
     lower = {net for net, _, _ in stubs[0] + straps}
     upper = {net for net, _, _ in stubs[1]} | {net for net, _, _ in pins}
-    through = sorted(lower & upper, key=lambda n: sum(x for m, x, _ in stubs[0] if m == n) / max(1, sum(1 for m, _, _ in stubs[0] if m == n)))
+    # the name breaks ties, since a set's order changes from run to run
+    through = sorted(lower & upper, key=lambda n: (sum(x for m, x, _ in stubs[0] if m == n)
+                                                    / max(1, sum(1 for m, _, _ in stubs[0] if m == n)), n))
     slots = []
     for x0, x1 in windows:
         x = x0 + 0.6

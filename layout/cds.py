@@ -1,13 +1,9 @@
 import math
-import os
-import subprocess
-import tempfile
 from pathlib import Path
 
 import gdstk
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+from units import generate
 
 GRID = 0.005
 
@@ -32,29 +28,6 @@ CUT_ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
-
-
-def magic_units(units, specs):
-    """Write one GDS per unit from Magic's device generators, all in one batch run."""
-    units.mkdir(parents=True, exist_ok=True)
-    lines = []
-    for name, (device, params) in specs.items():
-        lines += [f"load {name} -silent", "box 0 0 0 0",
-                  f"set p [sky130::sky130_fd_pr__{device}_defaults]"]
-        lines += [f"dict set p {key} {value}" for key, value in params.items()]
-        lines += [f"magic::gencell sky130::sky130_fd_pr__{device} {name}_0 {{*}}$p",
-                  f"gds write {units.resolve() / name}.gds"]
-    lines.append("quit -noprompt")
-    with tempfile.TemporaryDirectory(prefix="units_") as scratch:
-        script = Path(scratch) / "gen.tcl"
-        script.write_text("\n".join(lines) + "\n")
-        for name in specs:
-            (units / f"{name}.gds").unlink(missing_ok=True)
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                             cwd=scratch, capture_output=True, text=True, timeout=300)
-    missing = [name for name in specs if not (units / f"{name}.gds").exists()]
-    if missing:
-        raise RuntimeError(f"magic wrote no GDS for {missing}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
 
 
 def load_unit(lib, units, name):
@@ -180,7 +153,7 @@ def draw_cds(lib: gdstk.Library, units: Path) -> tuple[gdstk.Cell, dict]:
         "cds_coupling": ("cap_mim_m3_1", {"w": coupling_side, "l": coupling_side}),
         "cds_hold": ("cap_mim_m3_1", {"w": hold_w, "l": hold_l}),
     }
-    magic_units(units, specs)
+    generate(specs, units)
     unit = {name: load_unit(lib, units, name) for name in specs}
     cell = gdstk.Cell("cds")
 

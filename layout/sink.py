@@ -1,10 +1,8 @@
-import os
-import subprocess
 from pathlib import Path
 
 import gdstk
 
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+from units import generate
 
 LAYER = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -51,18 +49,7 @@ def label(cell, metal, text, x, y):
 
 
 def generate_units(units: Path, specs: dict) -> dict:
-    units.mkdir(parents=True, exist_ok=True)
-    script = []
-    for name, (device, params) in specs.items():
-        script += [f"load {name} -silent", "box 0 0 0 0",
-                   f"set p [sky130::sky130_fd_pr__{device}_defaults]"]
-        script += [f"dict set p {key} {value}" for key, value in params.items()]
-        script += [f"magic::gencell sky130::sky130_fd_pr__{device} d1 {{*}}$p",
-                   f"gds write {name}.gds"]
-    script.append("quit -noprompt")
-    (units / "gen.tcl").write_text("\n".join(script) + "\n")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "gen.tcl"],
-                   cwd=units, check=True, capture_output=True, timeout=120)
+    generate(specs, units)
 
     # flatten each unit under its own name, since Magic reuses device cell names across files
     cells = {}

@@ -73,7 +73,7 @@ yet, the drawn and extracted core and the layout's planted fault, stands in `sig
 Two commands, each doing its own set-up on a fresh machine:
 
     make read     # a dark, a bright and a dark row read at tt, and its plot doc/plots/read_tt.png
-    make test     # the measurement tests, then signoff run on signoff/column.toml, then the pending list
+    make test     # the core's layout, the measurement tests, signoff run on the core and on the column, the pending list
 
 Both need the tools of the machine that the project is built on: ngspice 45 with its XSPICE
 code models and `ivlng` (d_cosim with Icarus), Icarus Verilog 13, the sky130A kit under
@@ -83,10 +83,12 @@ front end reads the SystemVerilog), Python 3 with the packages of `requirements.
 only a run whose last line is SIGNOFF PASS is signed off.  SIGNOFF OPEN means that every failure
 is on the pending list, `signoff/pending`, which `make test` prints.
 
-`make plots` remakes both committed plots, `make datasheet` writes `doc/datasheet.rst` from the
-last signoff run, `make crossings` runs the blocks' benches at the crossings beyond the five
-corners, and `make sizing` prints each block's sizes from the gm/ID tables that `make gmid`
-generates from the kit's models.
+`make layout` draws the core into `build/gds/core.gds` (never committed), `make plots` remakes the
+committed plots (the core's layout, a row read and the sink sweep), `make datasheet` writes
+`doc/datasheet.rst` from the last signoff runs, `make offset100` runs the offset row over 100
+samples, `make crossings` runs the blocks' benches at the crossings beyond the five corners, and
+`make sizing` prints each block's sizes from the gm/ID tables that `make gmid` generates from the
+kit's models.
 
 ## Files
 
@@ -98,7 +100,8 @@ generates from the kit's models.
 | `benches/` | one ngspice deck a figure, the shared fixture, photodiode and sequencer includes, the logic benches, and `measure.py`, which takes the whole-column figures from the waveforms |
 | `flow/` | the sequencer's run through the kit's stock OpenROAD flow |
 | `sizing/` | gm/ID tables from the kit and the sizing scripts |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
+| `layout/` | the core's gdstk script `core.py`, one script each for the sink, the boost amplifier and the CDS, and `png.py`, which draws the committed layout plot |
+| `signoff/` | the column's and the core's configurations, the copies of the locked limits, and the pending list |
 | `doc/` | datasheet, design review findings, design failures, crossing runs, plots |
 | `tests/` | tests of the measurement code, and the planted faults |
 
@@ -147,18 +150,42 @@ loop finishes it.  The chain therefore wakes in the same way after any length of
 without waiting for the reference to charge it.  A pfet_g5v0d10v5 switch ties IREF to VDDA, so the reference
 source stops for want of headroom, and the shifters hold their state.
 
+## Drawn core
+
+The core holds the sink, the boost amplifier and the CDS capacitors and switches, so that the
+loop's own nets (X, VG and the folding nodes) and the CDS top plate are drawn and extracted.
+`layout/core.py` places the three blocks in a row and joins their pins on one metal-3 track a
+net above them; each block is drawn by its own script from Magic's kit device generators.
+
+| block | size (um) | matching and layout |
+|---|---|---|
+| sink | 18.2 x 45.1 | M0 and M1 as w=5 l=2 units in a 3 x 3 common-centroid array (M1 at the centre and corners, M0's series pairs on the edges), a ring of dummies and a p+ guard ring; the enable switches, clamp and cascode in a second ring above; the 9 fF compensation MIM over the top right dummies |
+| boost | 51.0 x 27.6 | the input pair as four w=5 l=1 units in ABBA order with a dummy at each end, in its own n-well ring; tail, load and folding devices in rings of their own; the VG kick MIM beside the NMOS ring |
+| cds | 45.5 x 32.8 | the 29.3 um coupling and 12.7 um hold MIMs, and the two transmission gates between them beside the column pin |
+| core | 120.6 x 67.3 | the three blocks 3 um apart, with 20 tracks above them; 8110 um2 |
+
+![core layout](doc/plots/core_layout.png)
+
+`signoff/core.toml` judges the core alone: DRC in KLayout and Magic, LVS, and the current
+flatness on its extraction (`core_sweep`).  In `signoff/column.toml` the core has its layout, so
+every whole-column bench simulates its extraction, while the pixel, test pixel, bias, buffer and
+shifters stay on the schematic.  The planted layout fault wires one M0 unit of the sink as an M1
+unit, which LVS refuses.
+
 ## Notes
 
 With VDDA up and VDDD still low, a shifter's latch node floats near 2 V and its output inverter
 draws 9 to 33 uA from VDDA until VDDD arrives (shifter start-up runs at every corner, outside
 CI).  The outputs stay complementary throughout.
 
-The benches' photodiode is the kit's junction with a shutter device that empties it before and
-after each read, so that a plain junction behaves like a pinned diode.  The bright read's
-charge (6.83 fC) is set for a 0.7 V column step at tt and kept at every corner.
+The benches' photodiode is the kit's junction with a copy of the transfer gate that resets it,
+before and after each read, to a bench level 0.15 V below the transfer gate's barrier at tt, so
+that a plain junction behaves like a pinned diode and every read and mismatch sample starts from
+the same level.  The bright read's charge (6.72 fC) is set for a 0.7 V column step at tt on the
+extracted core and kept at every corner.
 
-At ff_hot most of the settling figure is FD leakage, about 1.4 mV/us at the column, which the
-read takes as a slow drift after transfer.
+With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
+holds it, since its final value is taken 5 us after TX falls.
 
 The kick capacitors tie the bias gates to the supplies through their inverters while the column
 reads, so VDDA ripple reaches the column current about 20 times more than without them: about
