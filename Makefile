@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CROSSINGS := x_ss_cold_high_supply x_ff_hot_low_supply x_ss_hot_fast_passives x_ff_cold_slow_passives
+CROSSINGS := x_ss_cold_high_supply,x_ff_hot_low_supply,x_ss_hot_fast_passives,x_ff_cold_slow_passives
 CROSSING_BENCHES := sink_sweep boost_loop buf_loop read settle startup
 
 .PHONY: all setup gmid sizing rtl layout read plots crossings offset100 datasheet test clean
@@ -41,11 +41,8 @@ plots: setup rtl layout
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings: setup rtl layout
-	rm -f build/crossings.log
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner >> build/crossings.log 2>&1 \
-	  || echo "$$bench $$corner: run failed" >> build/crossings.log; done; done
-	grep -E "^(row|[a-z_]+ x_)|run failed" build/crossings.log
+	mkdir -p build
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) | tee build/crossings.log
 
 # the offset row over 100 mismatch samples at tt, outside CI
 offset100: setup rtl layout

@@ -23,6 +23,3 @@ xpd pd sh 0 photodiode
 * signal charge of a bright read, set at tt for a 0.7 V column step on the extracted core and kept at
 * every corner
 .param q_bright=6.72f
-
-* photodiode reset level, 0.15 V below the transfer gate's barrier at tt
-.param vpd_reset={vdd-0.6}

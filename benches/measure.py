@@ -237,7 +237,7 @@ def figure_testgain(folder):
     vddd = vddd_level()
     half = 0.5 * vddd
     gains = []
-    for n, node in ((1, "fd"), (2, "vtest")):
+    for n, node in ((2, "fd"), (3, "vtest")):
         shr_fall = crossing(t, c["shr_i"], half, rising=False, nth=n)
         valid = crossing(t, c["valid"], half, rising=True, after=shr_fall)
         gains.append(gain(t, c["out"], c[node], shr_fall + 150e-9, valid + 100e-9))

@@ -1,4 +1,8 @@
 * bench photodiode: junction and shutter, the signal current comes from the deck
+
+* reset level, 0.15 V below the transfer gate's barrier at tt
+.param vpd_reset={vdd-0.6}
+
 .subckt photodiode PD SH VSS
 xpd VSS PD sky130_fd_pr__photodiode area=2 perim=6
 

@@ -9,14 +9,18 @@ testgain: test-path gain against pixel-path gain, at the same fd levels
 * The tester samples FD during the pixel read, at the instants where the
 * gains are taken, and plays those two levels back on VTEST in the test read,
 * stepping during its transfer phase.  d_cosim can't restart for a second
-* transient, so both reads share one record.
-.param tr1=0.6u tr2=5.4u
+* transient, so both reads share one record.  A first, unmeasured read brings the column from
+* its operating point.
+.param tr0=0.6u tr1=5.4u tr2=10.2u
 
 vseq_start seq_start_s 0 pwl(0 0
++ {tr0-100n} 0 {tr0-98n} {vddd} {tr0+100n} {vddd} {tr0+102n} 0
 + {tr1-100n} 0 {tr1-98n} {vddd} {tr1+100n} {vddd} {tr1+102n} 0
 + {tr2-100n} 0 {tr2-98n} {vddd} {tr2+100n} {vddd} {tr2+102n} 0)
 vseq_test seq_test_s 0 pwl(0 0 {tr2-100n} 0 {tr2-98n} {vddd} {tr2+100n} {vddd} {tr2+102n} 0)
-vsh sh_src 0 pwl(0 {vdd} {tr1+0.5u} {vdd} {tr1+0.502u} 0 {tr1+2.6u} 0 {tr1+2.602u} {vdd})
+vsh sh_src 0 pwl(0 {vdd}
++ {tr0+0.5u} {vdd} {tr0+0.502u} 0 {tr0+2.6u} 0 {tr0+2.602u} {vdd}
++ {tr1+0.5u} {vdd} {tr1+0.502u} 0 {tr1+2.6u} 0 {tr1+2.602u} {vdd})
 ipd pd 0 pwl(0 0 {tr1+2.05u} 0 {tr1+2.052u} {q_bright/0.298u} {tr1+2.35u} {q_bright/0.298u} {tr1+2.352u} 0)
 
 * tester sample-and-hold
@@ -35,7 +39,7 @@ bvtest vtest_src 0 v = v(held_reset) + (v(held_signal) - v(held_reset))*v(step)
 set wr_singlescale
 set wr_vecnames
 save out valid shr_i xcol.xpix.fd vtest held_reset held_signal
-tran 1n 9.4u
+tran 1n 14.2u
 let fd = v(xcol.xpix.fd)
 wrdata testgain.txt out fd vtest valid shr_i held_reset held_signal
 .endc

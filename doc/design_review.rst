@@ -186,9 +186,9 @@ otherwise.
        up to 84 mV off at ss_cold.  The same held for ``offset``, whose samples began from
        different operating points.
      - Swing, lag and offset rested on a read that no array makes
-     - ``read`` and ``offset`` begin with one read that is not measured.  ``testgain`` takes each
-       gain within its own read, and ``power`` its current over the second read.
-     - ``read`` at every corner, ``offset`` over 30 samples at tt
+     - ``read``, ``offset`` and ``testgain`` begin with one read that is not measured, and
+       ``power`` takes its current over the second read.
+     - ``read`` and ``testgain`` at every corner, ``offset`` over 30 samples at tt
    * - V6
      - The offset sigma of the 30 fixed seeds read low (2.08 mV, against 2.54 mV over 100 samples).
      - Margin

@@ -143,3 +143,11 @@ A core layout that changed from build to build
     Python set, which changes with each process's string hashing.  Fix: the net's name breaks the
     tie, and three builds now give the same geometry.
 
+Wake-up that read the clamp release
+    The first whole run on the extracted core gave a wake-up of 1802 ns at ff_hot and ff_cold
+    (``wake`` and ``wake_leaked``, limit 500 ns), though the column current settled within
+    200 ns.  Cause: SHRB's track ran beside node A's riser in the CDS layout, 0.67 fF against
+    0.08 fF from SHR, so the clamp's release put about 2 fC on A, which stepped the column by
+    0.8 mV and the sink current by 1.2 % for a few nanoseconds.  Fix: SHRB's track moved to the
+    left of SHR, away from A; both now couple 0.08 fF, and the wake-up is 176 ns at ff_hot.
+

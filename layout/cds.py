@@ -166,10 +166,10 @@ def draw_cds(lib: gdstk.Library, units: Path) -> tuple[gdstk.Cell, dict]:
     hold_capm = outline(hold, "capm")
     hold_plate = max(shapes(hold, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
 
-    # pin columns: supplies at the left, then the clamp and sample gates over the switches
+    # pin columns: supplies at the left, then the clamp and sample gates beside the switches
     vss_x = rail / 2
     vdda_x = vss_x + rail + 0.6
-    clamp_x = snap(vdda_x + rail / 2 + 0.6 + track / 2 + gate_reach)
+    clamp_x = snap(vdda_x + rail / 2 + 0.6 + track / 2 + gate_reach + 0.8)
     sample_x = snap(clamp_x + 2 * gate_reach + 1.0)
 
     # switch rows: nfets on top, pfets below in one n-well; the sample units line up with
@@ -221,7 +221,8 @@ def draw_cds(lib: gdstk.Library, units: Path) -> tuple[gdstk.Cell, dict]:
 
     # gate and signal tracks
     shr_x = snap(clamp_x - gate_reach)
-    shrb_x = snap(clamp_x + gate_reach)
+    # SHRB left of SHR, away from node a, whose coupling to it stepped the column at clamp release
+    shrb_x = snap(clamp_x - gate_reach - 0.8)
     shs_x = snap(sample_x - gate_reach)
     shsb_x = snap(sample_x + gate_reach)
     vcl_x = clamp_n.strip_x("left")

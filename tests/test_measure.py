@@ -229,14 +229,15 @@ def test_offset_against_a_fixed_clamp_level_after_the_first_read(tmp_path, monke
 
 
 def record_testgain(path, g_pixel, g_test, vddd=1.8):
-    """A pixel read then a test read, each with a 0.5 V input step between SHR and valid."""
-    t = np.linspace(0, 10e-6, 100001)
+    """An unmeasured read, a pixel read and a test read, each with a 0.5 V input step between SHR
+    and valid; the first read's gain is 0.5, which neither figure may take."""
+    t = np.linspace(0, 15e-6, 150001)
     shr = np.zeros_like(t)
     valid = np.zeros_like(t)
     fd = np.full_like(t, 2.4)
     vtest = np.full_like(t, 2.4)
     out = np.full_like(t, 2.2)
-    for start, node, gain in ((0.6e-6, fd, g_pixel), (5.4e-6, vtest, g_test)):
+    for start, node, gain in ((0.6e-6, fd, 0.5), (5.4e-6, fd, g_pixel), (10.2e-6, vtest, g_test)):
         shr[(t >= start + 0.6e-6) & (t < start + 1.8e-6)] = vddd
         valid[(t >= start + 3.6e-6) & (t < start + 3.8e-6)] = vddd
         stepped = (t >= start + 2.2e-6) & (t < start + 4.2e-6)
