@@ -17,8 +17,13 @@ CORE_LIMITS = ROOT / "signoff" / "core.limits.toml"
 OWN = ROOT / "signoff" / "column.toml"
 SAMPLES = re.compile(r"offset tt mismatch: vos_mv=(\S+)\.\.(\S+)\(sigma ([0-9.]+)\)")
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
+CORE = "extracted core, the other blocks from their schematics"
 BENCH_SOURCES = {
-    "model": "model against the schematic",
+    **{bench: CORE for bench in ("sink_sweep", "boost_loop", "read", "wake", "settle", "power", "pd",
+                                 "testgain", "startup", "offset", "wake_leaked")},
+    "core_sweep": "extracted core, the bias from its schematic",
+    "noise": "schematic, an estimate from .noise",
+    "model": "model against the transistors, core extracted",
     "seq_tb": "RTL and model in Icarus",
     "seq_reset": "RTL in Icarus",
     "seq_flow": "routed netlist, OpenSTA at the flow's slow and fast corners",

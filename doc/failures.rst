@@ -120,8 +120,9 @@ Bright read step that depended on the operating point
     stepping, and no read afterwards brought it back.  The charge first fills the junction down
     to the floating diffusion's level, so the step moved with it.  The same level varied between
     mismatch samples and dominated ``offset`` (sigma 2.7 to 5.6 mV over four trials).  Fix: the
-    shutter's drain sits below the transfer gate's barrier and resets the junction hard, and the
-    signal charge is set again for a 0.7 V column step at tt on the extracted core.
+    shutter's drain sits at a bench level 0.15 V below the transfer gate's barrier, and the
+    signal charge is set again for a 0.7 V column step at tt on the final extracted core
+    (7.26 fC).
 
 Boost phase margin on the extracted core
     With the core extracted, the boost loop's phase margin fell from 66 to 72 degrees on the

@@ -181,7 +181,7 @@ CI).  The outputs stay complementary throughout.
 The benches' photodiode is the kit's junction with a copy of the transfer gate that resets it,
 before and after each read, to a bench level 0.15 V below the transfer gate's barrier at tt, so
 that a plain junction behaves like a pinned diode and every read and mismatch sample starts from
-the same level.  The bright read's charge (6.72 fC) is set for a 0.7 V column step at tt on the
+the same level.  The bright read's charge (7.26 fC) is set for a 0.7 V column step at tt on the
 extracted core and kept at every corner.
 
 With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
