@@ -33,40 +33,46 @@ and a 1 uA reference current, and the column line carries 2 pF.
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads and junction areas, in one
-`signoff run signoff/column.toml` (the worst corner is given; `doc/datasheet.rst` has every
-corner).  The settling row binds on the extracted core, which is not drawn yet, so its figure
-here is the schematic's.
+The figures below come from the clean-clone CI run of this landing (`.ci/run`, which calls
+`make test`), in which `signoff run signoff/core.toml` and `signoff run signoff/column.toml` each
+end in SIGNOFF PASS.  The worst corner is given; `doc/datasheet.rst` has every corner.  Every
+whole-column bench simulates the extracted core (sink, boost amplifier, CDS capacitors and
+switches) with the pixel, test pixel, bias, buffer and shifters from their schematics; signoff's
+row lines call these "on the schematic", and its notes list the blocks that are not extracted.
 
-| row | limit | figure | where | run (bench) |
-|---|---|---|---|---|
-| current flatness, 0.4 to 1.5 V | 1 % max | 0.0013 % | ss_hot | `sink_sweep` |
-| settling, 1 us after TX falls | 0.5 mV max | 0.41 mV | ff_hot | `settle` |
-| wake-up after 100 us of power-down | 500 ns max | 162 ns | ff_hot | `wake` |
-| wake-up after a long power-down (own row) | 500 ns max | 291 ns | ss_cold | `wake_leaked` |
-| active current, VDDA + VDDD + IREF | 20 uA max | 12.9 uA | tt | `power` |
-| power-down current, 85 C, 3.6 V | 50 nA max | 7.4 nA | ff_hot | `pd` |
-| test-path gain against pixel path | 2 % max | 0.093 % | ss_hot | `testgain` |
-| offset at OUT, sigma of 30 samples | 3 mV max | 2.08 mV | tt | `offset` |
-| read swing for a 0.7 V column step | 0.5 V min | 0.569 V | tt | `read` |
-| read swing, same charge | 0.45 V min | 0.466 V | ss_hot | `read` |
-| boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 65.7 deg | ff_cold, 1.5 V | `boost_loop` |
-| buffer phase margin, 1 pF | 60 deg min | 78.0 deg | ss_cold | `buf_loop` |
-| first read after supply ramps | 1 % max | 1e-5 % | ss_hot | `startup` |
-| model against the transistors | 2 mV max | 0.28 mV | ss_cold | `model` (model and schematic) |
-| read noise, estimate (stretch) | 500 uV max | 242 uV | ff_hot | `noise` |
-| test-path gain, finer (stretch) | 0.5 % max | 0.093 % | ss_hot | `testgain` |
-| sequencer bench, failed checks | 0 | 0 | | `seq_tb` (RTL and model in Icarus) |
-| sequencer reset, unknown outputs | 0 | 0 | | `seq_reset` (RTL in Icarus) |
-| routed sequencer, violations | 0 | 0 | | `seq_flow` (routed netlist) |
-| sequencer slack, slow and fast, 5 % derate | 0 ns min | 1.46 and 0.12 ns | | `seq_flow` |
+| row | limit | figure | where | source | run (bench) |
+|---|---|---|---|---|---|
+| current flatness, 0.4 to 1.5 V | 1 % max | 0.0021 % | ss_cold | extracted core | `sink_sweep` |
+| core current flatness, core alone | 1 % max | 0.0021 % | ss_cold | extracted core, bias schematic | `core_sweep` (`signoff/core.toml`) |
+| settling, 1 us after TX falls | 0.5 mV max | 0.18 mV | ff_hot | extracted core | `settle` |
+| wake-up after 100 us of power-down | 500 ns max | 352 ns | ss_cold | extracted core | `wake` |
+| wake-up after a long power-down (own row) | 500 ns max | 343 ns | ss_cold | extracted core | `wake_leaked` |
+| active current, VDDA + VDDD + IREF | 20 uA max | 13.5 uA | tt | extracted core | `power` |
+| power-down current, 85 C, 3.6 V | 50 nA max | 7.1 nA | ff_hot | extracted core | `pd` |
+| test-path gain against pixel path | 2 % max | 0.12 % | ss_hot | extracted core | `testgain` |
+| offset at OUT, sigma of 30 samples | 3 mV max | 2.73 mV | tt | extracted core | `offset` |
+| read swing for a 0.7 V column step | 0.5 V min | 0.570 V | tt | extracted core | `read` |
+| read swing, same charge | 0.45 V min | 0.505 V | ss_hot | extracted core | `read` |
+| boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 65.3 deg | ff_cold, 1.5 V | extracted core | `boost_loop` |
+| buffer phase margin, 1 pF | 60 deg min | 78.0 deg | ss_cold | schematic | `buf_loop` |
+| first read after supply ramps | 1 % max | 4e-5 % | ff_hot | extracted core | `startup` |
+| model against the transistors | 2 mV max | 0.21 mV | ss_hot | model and extracted core | `model` |
+| read noise, estimate (stretch) | 500 uV max | 242 uV | ff_hot | schematic, .noise estimate | `noise` |
+| test-path gain, finer (stretch) | 0.5 % max | 0.12 % | ss_hot | extracted core | `testgain` |
+| sequencer bench, failed checks | 0 | 0 | | RTL and model in Icarus | `seq_tb` |
+| sequencer reset, unknown outputs | 0 | 0 | | RTL in Icarus | `seq_reset` |
+| routed sequencer, violations | 0 | 0 | | routed netlist | `seq_flow` |
+| sequencer slack, slow and fast, 5 % derate | 0 ns min | 1.46 and 0.12 ns | | routed netlist, OpenSTA | `seq_flow` |
+| core DRC (KLayout and Magic) and LVS | zero errors, match | clean, 44 devices and 19 ports match | | layout | `signoff run signoff/core.toml` |
 
 The sequencer serves every column of an array, so it is not in the column's current figures.
 Its flow bench prints its own figures from OpenSTA's default switching activity at 5 MHz: 14 to
 16 uA active, and 0.6 uA standby at the slow library's 100 C (0.8 nA at the fast one's -40 C).
 
-That run ends in SIGNOFF PASS, since its configuration judges the schematic.  What is not built
-yet, the drawn and extracted core and the layout's planted fault, stands in `signoff/pending`.
+The boost loop's phase margin and the wake-up rows moved when the core was first extracted, and
+the boost's folding current was raised to restore them (see the design failures).  The supply
+rejection and the model over the whole swing, findings V3 and V4 of the design review, stand in
+`signoff/pending`.
 
 ## Use
 
@@ -179,9 +185,9 @@ draws 9 to 33 uA from VDDA until VDDD arrives (shifter start-up runs at every co
 CI).  The outputs stay complementary throughout.
 
 The benches' photodiode is the kit's junction with a copy of the transfer gate that resets it,
-before and after each read, to a bench level 0.15 V below the transfer gate's barrier at tt, so
-that a plain junction behaves like a pinned diode and every read and mismatch sample starts from
-the same level.  The bright read's charge (7.26 fC) is set for a 0.7 V column step at tt on the
+before and after each read, towards a bench level 0.15 V below the transfer gate's barrier at tt,
+so that a plain junction behaves like a pinned diode.  Where a mismatch sample puts the copy's
+own barrier below that level, the junction rests at the barrier instead.  The bright read's charge (7.26 fC) is set for a 0.7 V column step at tt on the
 extracted core and kept at every corner.
 
 With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
