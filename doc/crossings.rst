@@ -2,8 +2,9 @@ Crossings
 =========
 
 Beyond the five corners, each block's shortest bench was run once at the crossings that the
-specification's ranges allow, by ``make crossings`` (configuration ``benches/crossings.toml``).
-The figures are from the schematic, and every one met its row.
+specification's ranges allow, by ``make crossings`` (configuration ``benches/crossings.toml``),
+outside CI.  The benches simulate the extracted core with the other blocks from their
+schematics (``buf_loop`` the buffer alone), and every figure met its row.
 
 .. list-table::
    :header-rows: 1
@@ -33,35 +34,35 @@ The figures are from the schematic, and every one met its row.
      - x_ss_hot_fast_passives
      - x_ff_cold_slow_passives
    * - ``sink_sweep`` (flatness, %)
-     - 0.0010
-     - 0.0014
-     - 0.0013
-     - 0.0011
+     - 0.0016
+     - 0.0021
+     - 0.0021
+     - 0.0016
    * - ``boost_loop`` (worst phase margin, deg)
-     - 68.3
-     - 66.5
-     - 66.0
-     - 68.9
+     - 68.4
+     - 66.2
+     - 66.8
+     - 67.7
    * - ``buf_loop`` (phase margin, deg)
      - 77.9
      - 79.6
      - 79.2
      - 78.4
    * - ``read`` (swing, V)
-     - 0.503
-     - 0.633
-     - 0.563
-     - 0.559
+     - 0.537
+     - 0.709
+     - 0.611
+     - 0.593
    * - ``settle`` (error, mV)
-     - 0.256
-     - 0.296
-     - 0.283
-     - 0.277
+     - 0.007
+     - 0.168
+     - 0.172
+     - 0.007
    * - ``startup`` (worst error, %)
      - 3e-6
-     - 4e-6
-     - 7e-6
-     - 2e-6
+     - 8e-6
+     - 9e-6
+     - 5e-5
 
 The shifter alone was also run at these crossings during its sizing, outside the project's
 benches, for its delay, the overlap of OUT and OUTB, and start-up in both supply orders.

@@ -152,3 +152,8 @@ Wake-up that read the clamp release
     0.8 mV and the sink current by 1.2 % for a few nanoseconds.  Fix: SHRB's track moved to the
     left of SHR, away from A; both now couple 0.08 fF, and the wake-up is 176 ns at ff_hot.
 
+Offset margin on the extracted core
+    Over 100 samples at tt the offset sigma was 2.66 mV (``make offset100``), 11 % under the
+    3 mV limit.  Fix: the buffer's input pair went from w=16 to w=32 (l=4), which takes its
+    own share from 1.45 to 1.03 mV.  The 30-sample sigma went from 2.73 to 2.42 mV.
+

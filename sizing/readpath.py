@@ -37,7 +37,7 @@ CP_ESTIMATE = 60e-15
 CLAMP = {"w": 1.5, "l": 0.5}
 SAMPLE = {"w": 0.6, "l": 0.5}
 TAIL_RATIO = 9 / 2
-PAIR = {"w": 16.0, "l": 4.0}
+PAIR = {"w": 32.0, "l": 4.0}
 LOAD = {"w": 4.0, "l": 8.0}
 
 
