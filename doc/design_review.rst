@@ -211,6 +211,7 @@ otherwise.
      - MIM terminals in the schematic put the bottom plate on the wrong node for LVS.
      - LVS failure or gain loss
      - Each MIM is written top plate first (``xc1 a COL``, ``xc2 S VSS``, VG first on the VG
-       capacitors), and the drawn cells lost their wire and plate estimates.
+       capacitors), and the drawn cells lost their wire and plate estimates.  No bench simulates
+       the core from its schematic, so no bench-side estimate was needed.
      - LVS of ``signoff/core.toml``, ``read`` on the extracted core
 
