@@ -44,22 +44,22 @@ schematics (``buf_loop`` the buffer alone), and every figure met its row.
      - 66.8
      - 67.7
    * - ``buf_loop`` (phase margin, deg)
-     - 77.9
-     - 79.6
-     - 79.2
-     - 78.4
+     - 76.8
+     - 78.6
+     - 78.1
+     - 77.4
    * - ``read`` (swing, V)
-     - 0.537
-     - 0.709
-     - 0.611
-     - 0.593
+     - 0.527
+     - 0.691
+     - 0.595
+     - 0.581
    * - ``settle`` (error, mV)
      - 0.007
      - 0.168
-     - 0.172
+     - 0.173
      - 0.007
    * - ``startup`` (worst error, %)
-     - 3e-6
+     - 4e-6
      - 8e-6
      - 9e-6
      - 5e-5

@@ -1,4 +1,5 @@
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -88,7 +89,10 @@ if __name__ == "__main__":
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
     lib = gdstk.Library("core", unit=1e-6, precision=1e-9)
-    core = draw_core(lib, out.parent.resolve() / "units")
+
+    # units in a folder of this run's own, so that two builds at once don't share Magic's files
+    with tempfile.TemporaryDirectory(prefix="units_", dir=out.parent) as units:
+        core = draw_core(lib, Path(units).resolve())
     lib.add(core)
     lib.write_gds(str(out))
     (x0, y0), (x1, y1) = core.bounding_box()

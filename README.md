@@ -45,19 +45,19 @@ row lines call these "on the schematic", and its notes list the blocks that are 
 | current flatness, 0.4 to 1.5 V | 1 % max | 0.0021 % | ss_cold | extracted core | `sink_sweep` |
 | core current flatness, core alone | 1 % max | 0.0021 % | ss_cold | extracted core, bias schematic | `core_sweep` (`signoff/core.toml`) |
 | settling, 1 us after TX falls | 0.5 mV max | 0.18 mV | ff_hot | extracted core | `settle` |
-| wake-up after 100 us of power-down | 500 ns max | 352 ns | ss_cold | extracted core | `wake` |
-| wake-up after a long power-down (own row) | 500 ns max | 343 ns | ss_cold | extracted core | `wake_leaked` |
+| wake-up after 100 us of power-down | 500 ns max | 354 ns | ss_cold | extracted core | `wake` |
+| wake-up after a long power-down (own row) | 500 ns max | 342 ns | ss_cold | extracted core | `wake_leaked` |
 | active current, VDDA + VDDD + IREF | 20 uA max | 13.5 uA | tt | extracted core | `power` |
-| power-down current, 85 C, 3.6 V | 50 nA max | 7.1 nA | ff_hot | extracted core | `pd` |
+| power-down current, 85 C, 3.6 V | 50 nA max | 7.4 nA | ff_hot | extracted core | `pd` |
 | test-path gain against pixel path | 2 % max | 0.12 % | ss_hot | extracted core | `testgain` |
-| offset at OUT, sigma of 30 samples | 3 mV max | 2.73 mV | tt | extracted core | `offset` |
-| read swing for a 0.7 V column step | 0.5 V min | 0.570 V | tt | extracted core | `read` |
-| read swing, same charge | 0.45 V min | 0.505 V | ss_hot | extracted core | `read` |
+| offset at OUT, sigma of 30 samples | 3 mV max | 2.42 mV | tt | extracted core | `offset` |
+| read swing for a 0.7 V column step | 0.5 V min | 0.557 V | tt | extracted core | `read` |
+| read swing, same charge | 0.45 V min | 0.495 V | ss_hot | extracted core | `read` |
 | boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 65.3 deg | ff_cold, 1.5 V | extracted core | `boost_loop` |
-| buffer phase margin, 1 pF | 60 deg min | 78.0 deg | ss_cold | schematic | `buf_loop` |
+| buffer phase margin, 1 pF | 60 deg min | 76.9 deg | ss_cold | schematic | `buf_loop` |
 | first read after supply ramps | 1 % max | 4e-5 % | ff_hot | extracted core | `startup` |
-| model against the transistors | 2 mV max | 0.21 mV | ss_hot | model and extracted core | `model` |
-| read noise, estimate (stretch) | 500 uV max | 242 uV | ff_hot | schematic, .noise estimate | `noise` |
+| model against the transistors | 2 mV max | 0.39 mV | ss_hot | model and extracted core | `model` |
+| read noise, estimate (stretch) | 500 uV max | 239 uV | ff_hot | schematic, .noise estimate | `noise` |
 | test-path gain, finer (stretch) | 0.5 % max | 0.12 % | ss_hot | extracted core | `testgain` |
 | sequencer bench, failed checks | 0 | 0 | | RTL and model in Icarus | `seq_tb` |
 | sequencer reset, unknown outputs | 0 | 0 | | RTL in Icarus | `seq_reset` |
