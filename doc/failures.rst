@@ -155,5 +155,6 @@ Wake-up that read the clamp release
 Offset margin on the extracted core
     Over 100 samples at tt the offset sigma was 2.66 mV (``make offset100``), 11 % under the
     3 mV limit.  Fix: the buffer's input pair went from w=16 to w=32 (l=4), which takes its
-    own share from 1.45 to 1.03 mV.  The 30-sample sigma went from 2.73 to 2.42 mV.
+    own share from 1.45 to 1.03 mV.  The 30-sample sigma went from 2.73 to 2.42 mV, and the
+    100-sample sigma to 2.36 mV.
 

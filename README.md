@@ -65,6 +65,9 @@ row lines call these "on the schematic", and its notes list the blocks that are 
 | sequencer slack, slow and fast, 5 % derate | 0 ns min | 1.46 and 0.12 ns | | routed netlist, OpenSTA | `seq_flow` |
 | core DRC (KLayout and Magic) and LVS | zero errors, match | clean, 44 devices and 19 ports match | | layout | `signoff run signoff/core.toml` |
 
+Outside CI, `make offset100` gives an offset sigma of 2.36 mV over 100 samples at tt (extracted
+core), and `make crossings` met every row at the four crossings of `doc/crossings.rst`.
+
 The sequencer serves every column of an array, so it is not in the column's current figures.
 Its flow bench prints its own figures from OpenSTA's default switching activity at 5 MHz: 14 to
 16 uA active, and 0.6 uA standby at the slow library's 100 C (0.8 nA at the fast one's -40 C).
