@@ -42,11 +42,14 @@ plots: setup rtl layout
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings: setup rtl layout
 	mkdir -p build
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) | tee build/crossings.log
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
 
 # the offset row over 100 mismatch samples at tt, outside CI
 offset100: setup rtl layout
-	signoff sim $(CONFIG) offset --corner tt --samples 100 --out build/signoff/offset100 | tee build/offset100.log
+	mkdir -p build
+	signoff sim $(CONFIG) offset --corner tt --samples 100 --out build/signoff/offset100 > build/offset100.log 2>&1; \
+	  status=$$?; cat build/offset100.log; exit $$status
 
 # from the figures of the last signoff run
 datasheet:

@@ -107,7 +107,6 @@ def tap_ring(cell, x0, y0, x1, y1, kind):
     for sx0, sy0, sx1, sy1 in sides:
         rect(cell, TAP, sx0, sy0, sx1, sy1)
         rect(cell, implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
-    c = 0.06 + 0.085
     rect(cell, LI, x0 + 0.06, y0 + 0.06, x1 - 0.06, y0 + t - 0.06)
     rect(cell, LI, x0 + 0.06, y1 - t + 0.06, x1 - 0.06, y1 - 0.06)
     rect(cell, LI, x0 + 0.06, y0 + 0.06, x0 + t - 0.06, y1 - 0.06)

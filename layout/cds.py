@@ -214,7 +214,6 @@ def draw_cds(lib: gdstk.Library, units: Path) -> tuple[gdstk.Cell, dict]:
     lift = snap(max(0.0, stack_top - (cy1 - cy0)))
     coupling.origin = (coupling_left - cx0, lift - cy0)
     cell.add(coupling)
-    coupling_metal3 = outline(coupling, "met3")
     coupling_capm = outline(coupling, "capm")
     coupling_plate = max(shapes(coupling, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     coupling_strip = min(shapes(coupling, "met4"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
