@@ -12,7 +12,7 @@ xtail cs  vg  ts  VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 nf=9 ad=5.22 as=5.22
 xtsw  ts  EN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, out fed back to the inverting side
-* gm/id 17 at 1.1 ua, 128 um2 for 1.03 mv of pair offset, the cheapest margin on the offset row
+* 1.1 ua each, 128 um2 for 1.03 mv of pair offset (pelgrom), doubled for margin on the offset row
 xinp  d1  S   cs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xinn  OUT OUT cs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
