@@ -15,9 +15,10 @@ setup:
 
 include rtl/rtl.mk
 
-# drawn core, from its script; the GDS is never committed
+# drawn blocks, from their scripts; the GDS is never committed
 layout:
 	$(PYTHON) layout/core.py build/gds/core.gds
+	$(PYTHON) layout/buf.py build/gds/buf.gds
 
 gmid:
 	$(PYTHON) sizing/gmid.py --corners $(CORNERS)
@@ -34,10 +35,13 @@ read: setup rtl layout
 
 plots: setup rtl layout
 	$${PYTHON_EXE:-python3} layout/png.py build/gds/core.gds doc/plots/core_layout.png
+	$${PYTHON_EXE:-python3} layout/png.py build/gds/buf.gds doc/plots/buf_layout.png
 	signoff sim $(CONFIG) read --corner tt
 	$(PYTHON) doc/plot.py read build/signoff/column.sim.read/spec/read/tt doc/plots/read_tt.png
 	signoff sim $(CONFIG) sink_sweep
 	$(PYTHON) doc/plot.py sink build/signoff/column.sim.sink_sweep/spec/sink_sweep doc/plots/sink_sweep.png
+	signoff sim $(CONFIG) psrr psrr_lf
+	$(PYTHON) doc/plot.py psrr build/signoff/column.sim.psrr+psrr_lf/spec doc/plots/psrr.png
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings: setup rtl layout
@@ -53,12 +57,12 @@ offset100: setup rtl layout
 
 # from the figures of the last signoff run
 datasheet:
-	$(PYTHON) doc/datasheet.py build/signoff/column/spec/values.csv build/signoff/core/spec/values.csv \
-	  build/offset100.log doc/datasheet.rst
+	$(PYTHON) doc/datasheet.py build/signoff build/offset100.log doc/datasheet.rst
 
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/core.toml
+	signoff run signoff/buf.toml
 	signoff run $(CONFIG)
 	@echo "pending (signoff/pending):"
 	@cat signoff/pending

@@ -259,6 +259,35 @@ def figure_startup(folder):
     return {"err_pct": worst(errors), "err_a_first_pct": errors[0], "err_d_first_pct": errors[1]}
 
 
+def ripple_amplitude(phases, deltas):
+    """Amplitude of a sinusoid in the ripple's phase fitted to the changes, or the largest change."""
+    phases = np.asarray(phases, dtype=float)
+    deltas = np.asarray(deltas, dtype=float)
+    if phases.size < 3:
+        raise MeasureError("a ripple fit needs three reads or more")
+    basis = np.column_stack([np.sin(phases), np.cos(phases)])
+    if np.linalg.svd(basis, compute_uv=False)[-1] < 0.3 * math.sqrt(phases.size / 2):
+        raise MeasureError("the reads sample too narrow a range of the ripple's phase")
+    (sine, cosine), *_ = np.linalg.lstsq(basis, deltas, rcond=None)
+    return max(math.hypot(sine, cosine), float(np.max(np.abs(deltas))))
+
+
+def figure_psrr(folder, name, ripple, lanes, reads):
+    """OUT's change per volt of supply ripple in each lane against the clean lane, worst first."""
+    t, c = load(folder / f"{name}.txt", ["valid", "shr_i", "out_ref"] + [f"out_{lane}" for lane in lanes])
+    vddd = vddd_level()
+    half = 0.5 * vddd
+    clean = read_outputs(t, {"valid": c["valid"], "out": c["out_ref"]}, vddd, reads, skip=1)
+    clamps = [crossing(t, c["shr_i"], half, rising=False, nth=n) for n in range(2, reads + 2)]
+    figures = {}
+    for lane, frequency in lanes.items():
+        rippled = read_outputs(t, {"valid": c["valid"], "out": c[f"out_{lane}"]}, vddd, reads, skip=1)
+        deltas = [a - b for a, b in zip(rippled, clean)]
+        phases = [2 * math.pi * frequency * clamp for clamp in clamps]
+        figures[f"{lane}_vv"] = ripple_amplitude(phases, deltas) / ripple
+    return {"worst_vv": max(figures.values()), **figures}
+
+
 FIGURES = {
     "settle": figure_settle,
     "wake": figure_wake,
@@ -268,6 +297,9 @@ FIGURES = {
     "read": figure_read,
     "testgain": figure_testgain,
     "startup": figure_startup,
+    "psrr": lambda folder: figure_psrr(folder, "psrr", 10e-3,
+                                       {"a1m": 1e6, "a100k": 1e5, "d1m": 1e6, "d100k": 1e5}, 4),
+    "psrr_lf": lambda folder: figure_psrr(folder, "psrr_lf", 10e-3, {"a10k": 1e4, "d10k": 1e4}, 3),
 }
 
 

@@ -103,18 +103,28 @@ xdd dd gl VCL VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.80 as=5.80 pd=40.5
 xsd dd EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up kick
-xkup kick ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkup kick ENB kr VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkdn kick ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2 ns edge into the kick capacitors at ss_cold, no static current
 xkbup kickb kick VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkbdn kickb kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbdn kickb kick kn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* kick reservoirs
+* The kick lines drive from reservoirs that charge in power-down and float in a read, so that
+* each kicked gate's plate then rests on that gate's own reference (vss for the nmos gates, vdda
+* for vbp) and vdda's ripple does not reach the bias currents through the kick capacitors.
+xkrs kr EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkrc kr VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 2 pf, the kick falls 7 % short of vdda and the capacitors below are sized for that
+xkns kn ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xknc kn VDDA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * falling kick of vbp, taken after the rising one so that the vbp clamp is off first
 * each capacitor carries its gate from the rail it is clamped to in power-down to its operating point
 * when en rises, and back when en falls, so every wake starts from the same charge
-xcki kick IBN sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-* 105 ff, ibn lands at its operating point at ss_cold and above it elsewhere, where m0 pulls it back fast
-xckp kickb VBP sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
-* 140 ff, vbp lands at or below its operating point, where the pmos diode pulls it back fast
+xcki kick IBN sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+* 112 ff, ibn lands at its operating point at ss_cold and above it elsewhere, where m0 pulls it back fast
+xckp kickb VBP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* 150 ff, vbp lands at or below its operating point, where the pmos diode pulls it back fast
 xckn kick VBN sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 * 12 ff
 xckc kick VCN sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4

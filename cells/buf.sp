@@ -36,6 +36,4 @@ xrnb rest kick VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 xrv  vg rest VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * high only while en and kick are both low, so the clamp is off before the kick and on after it
 
-* wire estimate
-cw_out OUT VSS 20f
 .ends

@@ -1,10 +1,13 @@
 """Write doc/datasheet.rst from the figures of the signoff runs and the specification's limits.
 
-    python3 doc/datasheet.py build/signoff/column/spec/values.csv build/signoff/core/spec/values.csv \
-        build/offset100.log doc/datasheet.rst
+    python3 doc/datasheet.py build/signoff build/offset100.log doc/datasheet.rst
+
+The first argument holds the column's, the core's and the buffer's signoff folders, as
+`signoff run` leaves them.
 """
 
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -12,27 +15,32 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "column.limits.toml"
-CORE_LIMITS = ROOT / "signoff" / "core.limits.toml"
+CONFIGS = ("column", "core", "buf")
+LIMITS = [ROOT / "signoff" / f"{name}.limits.toml" for name in CONFIGS]
 OWN = ROOT / "signoff" / "column.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SAMPLES = re.compile(r"offset tt mismatch: vos_mv=(\S+)\.\.(\S+)\(sigma ([0-9.]+)\)")
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
-CORE = "extracted core, the other blocks from their schematics"
+DRAWN = "extracted core and buffer, the other blocks from their schematics"
 BENCH_SOURCES = {
-    **{bench: CORE for bench in ("sink_sweep", "boost_loop", "read", "wake", "settle", "power", "pd",
-                                 "testgain", "startup", "offset", "wake_leaked")},
+    **{bench: DRAWN for bench in ("sink_sweep", "boost_loop", "read", "wake", "settle", "power", "pd",
+                                  "testgain", "startup", "offset", "wake_leaked", "psrr", "psrr_lf")},
     "core_sweep": "extracted core, the bias from its schematic",
+    "buf_loop": "extracted buffer",
     "noise": "schematic, an estimate from .noise",
-    "model": "model against the transistors, core extracted",
+    "model": "model against the transistors, core and buffer extracted",
     "seq_tb": "RTL and model in Icarus",
     "seq_reset": "RTL in Icarus",
     "seq_flow": "routed netlist, OpenSTA at the flow's slow and fast corners",
 }
+RIPPLE = [("VDDA", "10 kHz", "psrr_lf", "a10k_vv"), ("VDDA", "100 kHz", "psrr", "a100k_vv"),
+          ("VDDA", "1 MHz", "psrr", "a1m_vv"), ("VDDD", "10 kHz", "psrr_lf", "d10k_vv"),
+          ("VDDD", "100 kHz", "psrr", "d100k_vv"), ("VDDD", "1 MHz", "psrr", "d1m_vv")]
 
 
 def rows():
     found = []
-    for path in (LIMITS, CORE_LIMITS, OWN):
+    for path in LIMITS + [OWN]:
         found += tomllib.loads(path.read_text()).get("spec", [])
     return found
 
@@ -50,6 +58,21 @@ def bench_of(row):
     return row["figure"].split(".")[0]
 
 
+def printed(path):
+    """The name = value lines that a bench or its post step printed."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    if not figures:
+        raise SystemExit(f"{path}: no figures")
+    return figures
+
+
 def offset100(log_path):
     """The sigma of the 100-sample offset run, or the reason there is none."""
     path = Path(log_path)
@@ -59,14 +82,58 @@ def offset100(log_path):
     if not found:
         raise SystemExit(f"{path}: no offset figure in the 100-sample log")
     low, high, sigma = found.groups()
-    return (f"Over 100 samples at tt (``make offset100``, core extracted) the sigma is {sigma} mV, "
+    return (f"Over 100 samples at tt (``make offset100``, core and buffer extracted) the sigma is {sigma} mV, "
             f"and the samples lie from {float(low):.2f} to {float(high):.2f} mV from the fixed clamp level.")
 
 
-def main(column_values, core_values, offset_log, target):
+def table(header, body):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + body:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def ripple_section(folder):
+    lines = ["supply rejection by frequency", "-" * 29, "",
+             "OUT's change on a dark read per volt of a 10 mV sine on one supply, against a clean column "
+             "that shares the sequencer (``psrr`` and ``psrr_lf``), at each corner.  "
+             "The worst of each corner is the figure of the rows above.", ""]
+    body = []
+    for supply, frequency, bench, name in RIPPLE:
+        values = [printed(folder / "column" / "spec" / bench / corner / "post.log")[name] for corner in CORNERS]
+        body.append([supply, frequency] + [f"{value:.3g}" for value in values])
+    lines += table(["Supply", "Frequency"] + list(CORNERS), body)
+    lines += [".. image:: plots/psrr.png", ""]
+    return lines
+
+
+def area_section(folder):
+    lines = ["drawn area", "-" * 10, ""]
+    body = []
+    for name in ("core", "buf"):
+        report = json.loads((folder / name / "report.json").read_text())
+        area = report["figures"][f"{name}.area_um2"]
+        body.append([name, f"{area:.0f}", f"``signoff run signoff/{name}.toml``"])
+    return lines + table(["Cell", "Area (um2)", "Run"], body)
+
+
+def sequencer_section(folder):
+    figures = printed(folder / "column" / "spec" / "seq_flow" / "tt" / "command.log")
+    lines = ["sequencer currents", "-" * 18, "",
+             "The sequencer serves every column of an array, so its currents are not in the column's.  "
+             "The flow bench prints them from OpenSTA's default switching activity at 5 MHz on the "
+             "routed netlist (``seq_flow``).", ""]
+    body = []
+    for corner in ("slow", "fast"):
+        body.append([corner, f"{figures[f'active_{corner}_ua']:.3g}", f"{figures[f'standby_{corner}_na']:.3g}"])
+    return lines + table(["Library corner", "Active (uA)", "Standby (nA)"], body)
+
+
+def main(folder, offset_log, target):
+    folder = Path(folder)
     figures = defaultdict(list)
-    for values_path in (column_values, core_values):
-        with open(values_path, newline="") as handle:
+    for name in CONFIGS:
+        with open(folder / name / "spec" / "values.csv", newline="") as handle:
             for record in csv.DictReader(handle):
                 figures[record["row"]].append(record)
 
@@ -92,18 +159,18 @@ def main(column_values, core_values, offset_log, target):
         if not records or all(not record["value"] for record in records):
             lines += ["No figure in this run.", ""]
             continue
-        lines += [".. list-table::", "   :header-rows: 1", "", "   * - Corner", f"     - Figure ({unit or 'count'})",
-                  "     - Source"]
+        body = []
         for record in records:
             value = float(record["value"]) if record["value"] else None
             shown = f"{value:.4g}" if value is not None else "none"
             source = BENCH_SOURCES.get(bench_of(row), SOURCES.get(record["netlist"], record["netlist"]))
-            lines += [f"   * - {record['where']}", f"     - {shown}", f"     - {source}"]
-        lines.append("")
+            body.append([record["where"], shown, source])
+        lines += table(["Corner", f"Figure ({unit or 'count'})", "Source"], body)
         if row["name"] == "offset":
             lines += [offset100(offset_log), ""]
+    lines += ripple_section(folder) + area_section(folder) + sequencer_section(folder)
     Path(target).write_text("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:5])
+    main(*sys.argv[1:4])

@@ -144,17 +144,20 @@ otherwise.
        stacks' middle nodes go 0.4 to 0.56 V below VSS, and the PMOS stacks' middle nodes about
        0.63 V above VDDA, for a moment.
      - Small junction forward bias, no row moves
-     - None yet.  Cutting the branches after the gates fall would remove it.
-     - ``pd`` (power-down current 1.9 to 7.4 nA)
+     - Kept.  The forward bias lasts a few nanoseconds at each entry and no row or the
+       power-down current moves with it.  Cutting the branches after the gates fall needs a
+       delayed cut signal in every branch, which was not built.
+     - ``pd`` (power-down current)
    * - K3
      - The kick capacitors tie the bias gates to VDDA or VSS through their inverters while the
        column reads, so VDDA ripple reaches the column current about 20 times more than before
        (a relative change of 0.75, 1.99 and 3.58 per volt at 1, 3.2 and 10 MHz at tt).  About 6 mV of ripple at
        3 MHz moves the current by 1 %.
-     - No row covers supply rejection; erodes the 1 % current accuracy in an array
-     - Open.  A kick whose plate returns to its gate's own reference while enabled, or kick
-       inverters on a filtered supply, would remove it.
-     - An AC run from VDDA to the column current, outside CI
+     - Erodes the 1 % current accuracy in an array
+     - The kick lines drive from 2 pF reservoirs that charge in power-down and float in a read,
+       so each kicked gate's plate rests on that gate's own reference.  IBN's response to VDDA
+       at 1 MHz fell from 0.046 to 0.0048 V/V in an AC run at tt.
+     - ``psrr`` (VDDA at 100 kHz and 1 MHz), ``wake``, ``wake_leaked``
    * - V1
      - ngspice's default gmin (1e-12 S) across the transfer and reset junctions drained FD by
        0.55 mV/us at ss_cold, so the column moved 2.1 to 5.1 mV between 1 and 6 us after TX fell.
@@ -173,14 +176,21 @@ otherwise.
      - ``settle`` at every corner, on the extracted core
    * - V3
      - OUT follows VDDA: 10 mV at 1.37 MHz moves a dark read by 4.3 to 6.4 mV.
-     - No row covers supply rejection
-     - Open, the subject of the next issue.  It joins K3.
-     - Not covered yet
+     - No row covered supply rejection
+     - Open.  The project's rows ``supply_rejection`` and ``supply_rejection_10k`` (aim
+       0.03 V/V) stand in ``signoff/pending`` with their figures.  The kick capacitors no longer
+       couple VDDA (K3), but VCL is still VDDA less a gate-source voltage.  Three attempts at a
+       clamp level that follows VDDA's average were simulated and dropped (see the design
+       failures), and the pixel's own follower sets a floor near 0.06 V/V at 100 kHz.
+     - ``psrr`` and ``psrr_lf``, every corner
    * - V4
-     - The model bench's eight levels cover the upper part of the swing only.
-     - The agreement row covers part of the swing
-     - Open, the subject of the next issue.
-     - ``model`` (upper part of the swing)
+     - The model bench's eight levels covered the upper part of the swing only.
+     - The agreement row covered part of the swing
+     - The eight levels run from the array pixel's dark level (its soft reset's settled level,
+       the highest a dark pixel reaches) to the gate that puts the column at 0.4 V, and the model
+       takes the clamp-and-sample stage as a table of output change against column step.  The
+       lowest level puts the buffer's input near 0.83 V at tt, where it is still linear to 1 mV.
+     - ``model`` at every corner
    * - V5
      - The dark reference of ``read`` was the first read after time zero, whose clamp level sits
        up to 84 mV off at ss_cold.  The same held for ``offset``, whose samples began from

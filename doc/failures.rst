@@ -158,3 +158,53 @@ Offset margin on the extracted core
     own share from 1.45 to 1.03 mV.  The 30-sample sigma went from 2.73 to 2.42 mV, and the
     100-sample sigma to 2.36 mV.
 
+
+Clamp level that follows VDDA
+    A 10 mV sine on VDDA moved OUT on a dark read by 0.78 V/V at 100 kHz and 0.37 V/V at 1 MHz
+    (``psrr``, tt), against the project's aim of 0.03 V/V.  Cause: VCL is VDDA less a
+    gate-source voltage, so the clamp takes VDDA's ripple at its release almost 1:1.  Three
+    attempts to make the clamp level follow VDDA's average rather than VDDA, by a small
+    capacitor that shares charge with a 3 to 5 pF hold on the followers' gates once a read, were
+    simulated and dropped.
+
+    * Narrow followers of l=2 on the averaged node gave 0.004 V/V from VDDA to VCL below 100 kHz
+      in an AC run, but the clamp level fell by 0.29 V, and the lowest model level at tt left
+      the buffer's input range (2.3 mV against the model, limit 2 mV).
+    * Followers of l=1 in p-wells isolated from the substrate and tied to their sources brought
+      the level back and gave 0.027 V/V at 10 kHz and 0.09 V/V at 100 kHz at tt.  The offset
+      sigma rose to 2.91 mV, and to 3.52 mV with larger followers, because the clamp level
+      itself moved by 3.6 mV between samples.
+    * In those runs the averaged node stood 0.23 V above VDDA: at wake the clamp level jumps from
+      its power-down rest, and the followers' gate capacitance carries the step onto the hold.
+      Any such charge a read, divided by the share of one read (1/450), sets the average's
+      offset, so the clamp level depended on how long the column had been powered down.
+
+    The clamp level therefore stays on VDDA, and the supply rejection rows stand in
+    ``signoff/pending`` with their figures.  The column can't mend the rest alone: an array
+    would take VCL from a reference referred to VSS, and even then the pixel's follower (its
+    drain on VDDA) moves the column by 0.076 V/V (an AC run at tt with FD held at its dark level),
+    which the CDS passes at 100 kHz and above.
+
+Kick capacitors that couple VDDA into the bias gates
+    With the kick lines held at VDDA and VSS through a read, VDDA's ripple reached IBN through
+    its 105 fF kick capacitor (0.046 V/V at 1 MHz in an AC run at tt), and VBP tracked VDDA by
+    only 0.84 at 1 MHz, so the column current moved with the ripple.  Fix: the kick lines drive
+    from 2 pF reservoirs that charge from the rails in power-down and float in a read, so each
+    kicked gate's plate then rests on that gate's own reference.  IBN's response fell to
+    0.0048 V/V and VBP's tracking rose to 0.98 at 1 MHz.  The kick falls 7 % short of VDDA, and
+    the IBN and VBP kick capacitors grew from 105 and 140 fF to 112 and 150 fF.
+
+Operating point of the benches whose columns share a sequencer
+    The first ``psrr`` runs read a dark OUT 0.5 V under its level.  Cause: with five columns on
+    one sequencer ngspice's operating point failed at its default iteration limit, and the
+    transient start that it falls back on left a slow node half charged.  Fix: ``itl1=2000`` in
+    every configuration's options; the operating point then converges by gmin stepping.
+
+Model over the whole swing
+    With its eight levels taken from the array pixel's dark level down to a 0.4 V column, the
+    model parted from the transistors by 6.5 mV at ff_hot and 3.7 mV at ss_cold (``model``,
+    limit 2 mV).  The columns had settled to their DC levels, so the difference lay in the
+    clamp-and-sample stage and the buffer: at ff_hot the output's change per volt of column fell
+    from 0.7915 to 0.7874 over the 2 V swing, which one gain can't follow.  Fix: the model takes the clamp-and-sample stage with the buffer as a table of output change
+    against column step, from a block deck that steps the column over a grid reaching past the
+    lowest level, and no longer as one gain.

@@ -1,4 +1,4 @@
-"""Datasheet plots from bench waveforms: the row read at tt and the sink sweep."""
+"""Datasheet plots from signoff runs: the row read at tt, the sink sweep and the supply rejection."""
 
 import sys
 from pathlib import Path
@@ -47,7 +47,37 @@ def plot_sink(folder, target):
     figure.savefig(target)
 
 
+def rejection(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        name, _, value = line.partition("=")
+        if not value:
+            raise SystemExit(f"{path}: unreadable line {line!r}")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def plot_psrr(folder, target):
+    frequencies = [1e4, 1e5, 1e6]
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=90)
+    for number, corner in enumerate(("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")):
+        low = rejection(Path(folder) / "psrr_lf" / corner / "post.log")
+        high = rejection(Path(folder) / "psrr" / corner / "post.log")
+        color = f"C{number}"
+        axis.loglog(frequencies, [low["a10k_vv"], high["a100k_vv"], high["a1m_vv"]], "o-", color=color,
+                    label=f"VDDA {corner}")
+        axis.loglog(frequencies, [low["d10k_vv"], high["d100k_vv"], high["d1m_vv"]], "s--", color=color,
+                    lw=0.8, label=f"VDDD {corner}")
+    axis.axhline(0.03, color="tab:gray", lw=0.8)
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("OUT change per volt of ripple (V/V)")
+    axis.set_title("supply rejection of a dark read, extracted core and buffer")
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
     kind, folder, target = sys.argv[1:4]
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    {"read": plot_read, "sink": plot_sink}[kind](folder, target)
+    {"read": plot_read, "sink": plot_sink, "psrr": plot_psrr}[kind](folder, target)

@@ -24,9 +24,13 @@ module column_model #(
   real col_knot [KNOTS];
   int knots = 0;
 
-  // fd reset level, cds gain, clamp level, and the output at zero signal less the clamp level
+  // clamp-and-sample stage with the buffer: output change against column change, between knots
+  real step_knot [KNOTS];
+  real change_knot [KNOTS];
+  int steps = 0;
+
+  // fd reset level, clamp level, and the output at zero signal less the clamp level
   real fd_reset = 0.0;
-  real cds_gain = 0.0;
   real clamp_level = 0.0;
   real out_offset = 0.0;
 
@@ -46,7 +50,17 @@ module column_model #(
     return col_knot[knots - 1];
   endfunction
 
-  // parameters from the block simulations, one "name value" or "knot gate col" a line
+  // the knots step down from zero; outside them the nearest segment carries on
+  function automatic real cds(real step);
+    int k;
+    if (steps < 2) return 0.0;
+    for (k = 1; k < steps - 1; k++)
+      if (step >= step_knot[k]) break;
+    return change_knot[k - 1] + (step - step_knot[k - 1]) * (change_knot[k] - change_knot[k - 1])
+           / (step_knot[k] - step_knot[k - 1]);
+  endfunction
+
+  // parameters from the block simulations, one "name value", "knot gate col" or "step dcol dout" a line
   task automatic load(input string path);
     int file;
     string name;
@@ -60,18 +74,23 @@ module column_model #(
         gate_knot[knots] = first;
         col_knot[knots] = second;
         knots++;
+      end else if (name == "step") begin
+        if ($fscanf(file, "%f %f", first, second) != 2) $fatal(1, "%s: bad step", path);
+        if (steps == KNOTS) $fatal(1, "%s: more than %0d steps", path, KNOTS);
+        step_knot[steps] = first;
+        change_knot[steps] = second;
+        steps++;
       end else begin
         if ($fscanf(file, "%f", first) != 1) $fatal(1, "%s: no value for %s", path, name);
         if (name == "fd_reset") fd_reset = first;
-        else if (name == "cds_gain") cds_gain = first;
         else if (name == "clamp_level") clamp_level = first;
         else if (name == "out_offset") out_offset = first;
         else $fatal(1, "%s: unknown parameter %s", path, name);
       end
     end
     $fclose(file);
-    if (knots < 2 || cds_gain == 0.0 || clamp_level == 0.0)
-      $fatal(1, "%s: follower, gain or clamp level missing", path);
+    if (knots < 2 || steps < 2 || clamp_level == 0.0)
+      $fatal(1, "%s: follower, clamp-and-sample steps or clamp level missing", path);
   endtask
 
   // pixels: reset to the reset level, transfer moves fd to the level the bench gives
@@ -92,7 +111,7 @@ module column_model #(
 
   always @(shr or shs or col) begin
     if (shr) sample = clamp_level;
-    else if (shs) sample = clamp_level + cds_gain * (col - col_clamped);
+    else if (shs) sample = clamp_level + cds(col - col_clamped);
   end
 
   // buffer

@@ -31,7 +31,7 @@ cout out 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vvtest 1.0 3.3 0.05
+dc vvtest 0.5 3.2 0.05
 let gate = v(vtest)
 let column = v(col)
 wrdata follower.txt gate column

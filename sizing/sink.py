@@ -42,7 +42,7 @@ CASCODE = {"w": 2.0, "l": 0.5}
 MIRROR = {"w": 2.0, "l": 1.0}
 TAIL_UNIT = {"w": 4.0, "l": 4.0}
 COMP_SIDE = 2.0
-KICK_SIDE = {"ibn": 7.1, "vbp": 8.2, "vbn": 2.3, "vcn": 1.4, "xbias.gq": 2.0, "xbuf.vg": 4.9, "vg": 3.4}
+KICK_SIDE = {"ibn": 7.35, "vbp": 8.5, "vbn": 2.3, "vcn": 1.4, "xbias.gq": 2.0, "xbuf.vg": 4.9, "vg": 3.4}
 VREF_TRIM_SIDE = 1.0
 REST_RAIL = {"ibn": "vss", "vbp": "vdda", "vbn": "vss", "vcn": "vss", "vb": "vss", "xbias.gq": "vss", "xbuf.vg": "vss",
              "vg": "vss", "vref": "vss", "x": "vss"}
@@ -176,6 +176,7 @@ def size(corner):
     mirror = gmid.at_current(p1, I_FOLD - I_TAIL / 2, MIRROR["w"])
     line("boost pair w/l", f"{PAIR['w']:g}/{PAIR['l']:g}, gm/id {pair['gm_id']:.1f}", "weak inversion, gm/id 15 or more",
          pair["gm_id"] >= 15)
+    line("boost sinks w/l", f"{FOLD['w']:g}/{FOLD['l']:g}, gm/id {fold['gm_id']:.1f}", "", True)
     line("boost sinks, cascodes", f"{FOLD['w']:g}/{FOLD['l']:g}, {CASCODE['w']:g}/{CASCODE['l']:g}",
          f"cascode gm {cascode['gm_id'] * (I_FOLD - I_TAIL / 2) * 1e6:.1f} uS", True)
     boost_current = I_TAIL + 2 * I_FOLD

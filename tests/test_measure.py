@@ -287,3 +287,67 @@ def test_settle_fails_when_the_sample_is_held_before_the_final_value(tmp_path, m
     settle_record(tmp_path / "settle.txt", 100e-9, 0.0, hold=3.0e-6)
     with pytest.raises(measure.MeasureError):
         measure.figure_settle(tmp_path)
+
+
+# supply rejection: a rippled lane against a clean one
+
+def psrr_record(path, frequency, amplitude, phase, lanes=("a1m",), reads=4, period=4.2e-6, vddd=1.8):
+    """OUT of each lane moves by amplitude * sin(2 pi f t_clamp + phase) from the clean lane's value."""
+    t = np.linspace(0, (reads + 1) * period + 1e-6, 200001)
+    valid = np.zeros_like(t)
+    shr = np.zeros_like(t)
+    clean = np.full_like(t, 2.0)
+    rippled = np.full_like(t, 2.0)
+    for n in range(reads + 1):
+        start = 0.6e-6 + n * period
+        clamp = start + 1.8e-6
+        shr[(t >= start + 0.2e-6) & (t < clamp)] = vddd
+        valid[(t >= start + 3.6e-6) & (t < start + 3.8e-6)] = vddd
+        inside = t >= start + 3.4e-6
+        clean[inside] = 2.0 - 0.01 * n
+        rippled[inside] = 2.0 - 0.01 * n + amplitude * np.sin(2 * np.pi * frequency * clamp + phase)
+    columns = [t, valid, shr, clean] + [rippled for _ in lanes]
+    write(path, ["time", "valid", "shr_i", "out_ref"] + [f"out_{lane}" for lane in lanes], columns)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
+def test_psrr_fits_the_ripple_amplitude(tmp_path, monkeypatch, phase):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, phase)
+    figures = measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a1m": 1e6}, 4)
+    assert figures["a1m_vv"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_psrr_worst_lane_in_both_orders(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.2e-3, 0.3, lanes=("a1m", "d1m"))
+    text = (tmp_path / "psrr.txt").read_text().splitlines()
+    names = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[names.index("out_d1m")] = f"{2 * float(row[names.index('out_d1m')]) - float(row[names.index('out_ref')]):.12e}"
+    (tmp_path / "psrr.txt").write_text("\n".join([" ".join(names)] + [" ".join(r) for r in rows]) + "\n")
+    forward = measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a1m": 1e6, "d1m": 1e6}, 4)
+    backward = measure.figure_psrr(tmp_path, "psrr", 10e-3, {"d1m": 1e6, "a1m": 1e6}, 4)
+    assert forward["worst_vv"] == backward["worst_vv"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_psrr_fails_on_too_few_reads(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, 0.0, reads=2)
+    with pytest.raises(measure.MeasureError):
+        measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a1m": 1e6}, 4)
+
+
+def test_psrr_fails_when_every_read_sees_one_phase(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, 0.0, period=5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a1m": 1e6}, 4)
+
+
+def test_psrr_fails_on_a_missing_lane(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a100k": 1e5}, 4)
