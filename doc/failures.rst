@@ -195,10 +195,13 @@ Kick capacitors that couple VDDA into the bias gates
     the IBN and VBP kick capacitors grew from 105 and 140 fF to 112 and 150 fF.
 
 Operating point of the benches whose columns share a sequencer
-    The first ``psrr`` runs read a dark OUT 0.5 V under its level.  Cause: with five columns on
-    one sequencer ngspice's operating point failed at its default iteration limit, and the
-    transient start that it falls back on left a slow node half charged.  Fix: ``itl1=2000`` in
-    every configuration's options; the operating point then converges by gmin stepping.
+    The first ``psrr`` runs read a dark OUT 0.5 V under its level with the averaged clamp level
+    of the attempts above.  Cause: ngspice's operating point fails for these decks in the
+    compatibility mode that signoff runs it in, as it does for ``read``, ``settle``, ``wake`` and
+    ``testgain`` at ss_cold, and the transient start that it falls back on left the averaged
+    node half charged.  A higher iteration limit did not help in that mode.  With the clamp
+    level on VDDA every node of the fallback settles within the first, unmeasured read, so
+    no fix was made; signoff notes each bench whose operating point fell back.
 
 Model over the whole swing
     With its eight levels taken from the array pixel's dark level down to a 0.4 V column, the

@@ -7,7 +7,9 @@ replica of that device makes and that tracks its saturation voltage.  The sink t
 holds its current (5.3 uA at tt) within 1% down to a 0.4 V column line (the optimal-swing
 regulated cascode of "Composite transistors", section 2.6.3).  Between row reads every branch
 is cut, and a kick capacitor on each bias gate brings it back at wake.  A test pixel, reset from a tester voltage
-(VTEST), is read through the same path in test mode.
+(VTEST), is read through the same path in test mode.  The core (sink, boost amplifier, CDS
+capacitors and switches) and the output buffer are drawn, and every whole-column bench
+simulates their extraction.
 
 The analog blocks use the 5 V devices on VDDA (3.0 to 3.6 V), and the sequencer and the
 shifters' inputs run on VDDD (1.62 to 1.98 V), over 0 to 85 C.  The bench supplies a 5 MHz clock
@@ -82,7 +84,7 @@ rejection and the model over the whole swing, findings V3 and V4 of the design r
 Two commands, each doing its own set-up on a fresh machine:
 
     make read     # a dark, a bright and a dark row read at tt, and its plot doc/plots/read_tt.png
-    make test     # the core's layout, the measurement tests, signoff run on the core and on the column, the pending list
+    make test     # the drawn layouts, the measurement tests, signoff run on the core, the buffer and the column, the pending list
 
 Both need the tools of the machine that the project is built on: ngspice 45 with its XSPICE
 code models and `ivlng` (d_cosim with Icarus), Icarus Verilog 13, the sky130A kit under
@@ -92,8 +94,8 @@ front end reads the SystemVerilog), Python 3 with the packages of `requirements.
 only a run whose last line is SIGNOFF PASS is signed off.  SIGNOFF OPEN means that every failure
 is on the pending list, `signoff/pending`, which `make test` prints.
 
-`make layout` draws the core into `build/gds/core.gds` (never committed), `make plots` remakes the
-committed plots (the core's layout, a row read and the sink sweep), `make datasheet` writes
+`make layout` draws the core and the buffer into `build/gds/` (never committed), `make plots` remakes the
+committed plots (the two layouts, a row read, the sink sweep and the supply rejection), `make datasheet` writes
 `doc/datasheet.rst` from the last signoff runs, `make offset100` runs the offset row over 100
 samples, `make crossings` runs the blocks' benches at the crossings beyond the five corners, and
 `make sizing` prints each block's sizes from the gm/ID tables that `make gmid` generates from the
@@ -109,8 +111,8 @@ kit's models.
 | `benches/` | one ngspice deck a figure, the shared fixture, photodiode and sequencer includes, the logic benches, and `measure.py`, which takes the whole-column figures from the waveforms |
 | `flow/` | the sequencer's run through the kit's stock OpenROAD flow |
 | `sizing/` | gm/ID tables from the kit and the sizing scripts |
-| `layout/` | the core's gdstk script `core.py`, one script each for the sink, the boost amplifier and the CDS, and `png.py`, which draws the committed layout plot |
-| `signoff/` | the column's and the core's configurations, the copies of the locked limits, and the pending list |
+| `layout/` | the core's gdstk script `core.py`, one script each for the sink, the boost amplifier and the CDS, the buffer's `buf.py`, and `png.py`, which draws the committed layout plots |
+| `signoff/` | the column's, the core's and the buffer's configurations, the copies of the locked limits, and the pending list |
 | `doc/` | datasheet, design review findings, design failures, crossing runs, plots |
 | `tests/` | tests of the measurement code, and the planted faults |
 
@@ -156,10 +158,12 @@ In power-down every branch is cut in series, and small switches hold every mirro
 gate on a fixed rail.  Local inverters on EN step kick lines, and MIM capacitors from them
 carry each gate from its rail to near its operating point when EN rises, where its diode or
 loop finishes it.  The chain therefore wakes in the same way after any length of power-down,
-without waiting for the reference to charge it.  A pfet_g5v0d10v5 switch ties IREF to VDDA, so the reference
+without waiting for the reference to charge it.  The kick lines drive from 2 pF reservoirs that
+charge from the rails in power-down and float in a read, so that in a read each kicked gate's
+capacitor rests on that gate's own reference and does not couple VDDA into the bias currents.  A pfet_g5v0d10v5 switch ties IREF to VDDA, so the reference
 source stops for want of headroom, and the shifters hold their state.
 
-## Drawn core
+## Drawn blocks
 
 The core holds the sink, the boost amplifier and the CDS capacitors and switches, so that the
 loop's own nets (X, VG and the folding nodes) and the CDS top plate are drawn and extracted.
@@ -176,10 +180,21 @@ net above them; each block is drawn by its own script from Magic's kit device ge
 ![core layout](doc/plots/core_layout.png)
 
 `signoff/core.toml` judges the core alone: DRC in KLayout and Magic, LVS, and the current
-flatness on its extraction (`core_sweep`).  In `signoff/column.toml` the core has its layout, so
-every whole-column bench simulates its extraction, while the pixel, test pixel, bias, buffer and
-shifters stay on the schematic.  The planted layout fault wires one M0 unit of the sink as an M1
-unit, which LVS refuses.
+flatness on its extraction (`core_sweep`).  The planted layout fault wires one M0 unit of the
+sink as an M1 unit, which LVS refuses.
+
+`layout/buf.py` draws the output buffer (52.99 x 54.05 um, 2864 um2).  Each input device is two
+w=16 l=4 units in a row with the other's, in the order dummy A B B A dummy, and each mirror
+device is two w=2 l=8 units in the same order above them in an n-well ring, with their gates on
+one bar.  The tail and its diode share the pair's p+ ring; the switches, the rest clamp, the kick
+inverter and its MIM sit in rings of their own below.  `signoff/buf.toml` judges DRC, LVS and the
+buffer's phase margin with its load on the extraction (`buf_loop`).
+
+![buffer layout](doc/plots/buf_layout.png)
+
+In `signoff/column.toml` the core and the buffer have their layouts, so every whole-column bench
+simulates their extraction, while the pixel, test pixel, bias and shifters stay on the
+schematic.
 
 ## Notes
 
@@ -196,7 +211,10 @@ extracted core and kept at every corner.
 With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
 holds it, since its final value is taken 5 us after TX falls.
 
-The kick capacitors tie the bias gates to the supplies through their inverters while the column
-reads, so VDDA ripple reaches the column current about 20 times more than without them: about
-6 mV of ripple at 3 MHz moves it by 1 % (finding K3 of the design review, open).  No row covers
-supply rejection, and the benches use clean supplies.
+VCL is VDDA less a gate-source voltage, so the clamp takes VDDA's ripple at its release, and a
+dark read moves with VDDA by 0.5 to 0.9 V/V from 10 kHz to 1 MHz (`psrr`, `psrr_lf`).  The
+project's supply rejection rows therefore stand in `signoff/pending`.  A clamp level that
+follows VDDA's average was tried three times and dropped (see the design failures).  In an
+array VCL should come from a reference referred to VSS; the pixel's own follower still moves the
+column by about 0.076 V/V, which the CDS passes at 100 kHz and above.  VDDD's ripple moves OUT by
+less than 0.001 V/V.
