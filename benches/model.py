@@ -9,9 +9,9 @@ reads the test path at those levels, and the model plays the same reads.
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
-from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))

@@ -3,8 +3,9 @@ Crossings
 
 Beyond the five corners, each block's shortest bench was run once at the crossings that the
 specification's ranges allow, by ``make crossings`` (configuration ``benches/crossings.toml``),
-outside CI.  The benches simulate the extracted core with the other blocks from their
-schematics (``buf_loop`` the buffer alone), and every figure met its row.
+outside CI, on the design of the landing that drew the buffer.  The benches simulate the extracted
+core and buffer with the other blocks from their schematics (``buf_loop`` the extracted buffer
+alone), and every figure met its row.
 
 .. list-table::
    :header-rows: 1
@@ -39,27 +40,27 @@ schematics (``buf_loop`` the buffer alone), and every figure met its row.
      - 0.0021
      - 0.0016
    * - ``boost_loop`` (worst phase margin, deg)
-     - 68.4
-     - 66.2
-     - 66.8
      - 67.7
+     - 65.7
+     - 66.4
+     - 67.0
    * - ``buf_loop`` (phase margin, deg)
-     - 76.8
-     - 78.6
-     - 78.1
-     - 77.4
+     - 75.3
+     - 77.0
+     - 76.5
+     - 75.8
    * - ``read`` (swing, V)
-     - 0.527
-     - 0.691
-     - 0.595
-     - 0.581
+     - 0.525
+     - 0.688
+     - 0.592
+     - 0.579
    * - ``settle`` (error, mV)
      - 0.007
-     - 0.168
+     - 0.169
      - 0.173
      - 0.007
    * - ``startup`` (worst error, %)
-     - 4e-6
+     - 5e-6
      - 8e-6
      - 9e-6
      - 5e-5

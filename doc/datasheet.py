@@ -38,11 +38,24 @@ RIPPLE = [("VDDA", "10 kHz", "psrr_lf", "a10k_vv"), ("VDDA", "100 kHz", "psrr", 
           ("VDDD", "100 kHz", "psrr", "d100k_vv"), ("VDDD", "1 MHz", "psrr", "d1m_vv")]
 
 
+PENDING = ROOT / "signoff" / "pending"
+
+
 def rows():
     found = []
     for path in LIMITS + [OWN]:
-        found += tomllib.loads(path.read_text()).get("spec", [])
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            found.append({**row, "own": path == OWN})
     return found
+
+
+def pending_rows():
+    names = set()
+    for line in PENDING.read_text().splitlines():
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            names.add(key.split(":")[2])
+    return names
 
 
 def limit(row):
@@ -102,8 +115,17 @@ def ripple_section(folder):
     for supply, frequency, bench, name in RIPPLE:
         values = [printed(folder / "column" / "spec" / bench / corner / "post.log")[name] for corner in CORNERS]
         body.append([supply, frequency] + [f"{value:.3g}" for value in values])
-    lines += table(["Supply", "Frequency"] + list(CORNERS), body)
-    lines += [".. image:: plots/psrr.png", ""]
+    return lines + table(["Supply", "Frequency"] + list(CORNERS), body)
+
+
+def curves_section():
+    lines = ["curves", "-" * 6, "",
+             "From the same run, by ``doc/plot.py``, and the layouts by ``layout/png.py``.", ""]
+    for name, caption in (("sink_sweep", "sink current against column voltage at every corner"),
+                          ("read_tt", "dark, bright and dark row reads at tt"),
+                          ("psrr", "supply rejection against ripple frequency at every corner"),
+                          ("core_layout", "the drawn core"), ("buf_layout", "the drawn buffer")):
+        lines += [f".. figure:: plots/{name}.png", "", f"   {caption[0].upper()}{caption[1:]}.", ""]
     return lines
 
 
@@ -148,11 +170,17 @@ def main(folder, offset_log, target):
         "row with no figure names the reason in ``signoff/pending``.",
         "",
     ]
+    pending = pending_rows()
     for row in rows():
         title = row["name"].replace("_", " ")
         about = row.get("about", "").strip().replace("|", "\\|")
         lines += [title, "-" * len(title), "", about + ".", ""]
-        kind = "stretch row, gates nothing" if row.get("stretch") else "binding"
+        if row["name"] in pending:
+            kind = "the project's own aim, unmet and on the pending list"
+        elif row.get("stretch"):
+            kind = "stretch row, gates nothing"
+        else:
+            kind = "the project's own row" if row["own"] else "binding"
         unit = row.get("unit", "")
         lines += [f"Limit {limit(row)} {unit} ({kind}), bench ``{bench_of(row)}``.".replace("  ", " "), ""]
         records = figures.get(row["name"], [])
@@ -168,7 +196,7 @@ def main(folder, offset_log, target):
         lines += table(["Corner", f"Figure ({unit or 'count'})", "Source"], body)
         if row["name"] == "offset":
             lines += [offset100(offset_log), ""]
-    lines += ripple_section(folder) + area_section(folder) + sequencer_section(folder)
+    lines += ripple_section(folder) + area_section(folder) + sequencer_section(folder) + curves_section()
     Path(target).write_text("\n".join(lines))
 
 

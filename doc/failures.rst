@@ -198,10 +198,11 @@ Operating point of the benches whose columns share a sequencer
     The first ``psrr`` runs read a dark OUT 0.5 V under its level with the averaged clamp level
     of the attempts above.  Cause: ngspice's operating point fails for these decks in the
     compatibility mode that signoff runs it in, as it does for ``read``, ``settle``, ``wake`` and
-    ``testgain`` at ss_cold, and the transient start that it falls back on left the averaged
+    ``testgain`` at ss_cold and ff_cold, and the transient start that it falls back on left the averaged
     node half charged.  A higher iteration limit did not help in that mode.  With the clamp
-    level on VDDA every node of the fallback settles within the first, unmeasured read, so
-    no fix was made; signoff notes each bench whose operating point fell back.
+    level on VDDA the fallback leaves no slow node, and the benches that measure a later read
+    start from a settled column, so no fix was made; signoff notes each bench whose operating
+    point fell back.
 
 Model over the whole swing
     With its eight levels taken from the array pixel's dark level down to a 0.4 V column, the

@@ -23,7 +23,7 @@ def plot_read(folder, target):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="lower left")
-    axes[0].set_title("row reads at tt (dark, bright, dark), extracted core")
+    axes[0].set_title("row reads at tt (dark, bright, dark), extracted core and buffer")
     figure.tight_layout()
     figure.savefig(target)
 
@@ -41,7 +41,7 @@ def plot_sink(folder, target):
     axes[0].set_ylabel("column current (uA)")
     axes[1].set_ylabel("change from mean (ppm)")
     axes[1].set_xlabel("column line (V)")
-    axes[0].set_title("sink current against column voltage, extracted core")
+    axes[0].set_title("sink current against column voltage, extracted core and buffer")
     axes[0].legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(target)

@@ -1,11 +1,9 @@
 import math
 import sys
-import tempfile
-from pathlib import Path
 
 import gdstk
 
-from units import generate
+from units import generate, write_cell
 
 LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -337,14 +335,4 @@ def draw_buf(lib, units):
 
 
 if __name__ == "__main__":
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/buf.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("buf", unit=1e-6, precision=1e-9)
-
-    # units in a folder of this run's own, so that two builds at once don't share Magic's files
-    with tempfile.TemporaryDirectory(prefix="units_", dir=out.parent) as units:
-        buf = draw_buf(lib, Path(units).resolve())
-    lib.add(buf)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = buf.bounding_box()
-    print(f"{out}: buf {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_cell("buf", draw_buf, sys.argv[1] if len(sys.argv) > 1 else "build/gds/buf.gds")

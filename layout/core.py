@@ -1,12 +1,11 @@
 import sys
-import tempfile
-from pathlib import Path
 
 import gdstk
 
 from boost import draw_boost
 from cds import draw_cds
 from sink import draw_sink
+from units import write_cell
 
 MET2 = (69, 20)
 VIA2 = (69, 44)
@@ -86,14 +85,4 @@ def draw_core(lib, units):
 
 
 if __name__ == "__main__":
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib = gdstk.Library("core", unit=1e-6, precision=1e-9)
-
-    # units in a folder of this run's own, so that two builds at once don't share Magic's files
-    with tempfile.TemporaryDirectory(prefix="units_", dir=out.parent) as units:
-        core = draw_core(lib, Path(units).resolve())
-    lib.add(core)
-    lib.write_gds(str(out))
-    (x0, y0), (x1, y1) = core.bounding_box()
-    print(f"{out}: core {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_cell("core", draw_core, sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds")

@@ -1,6 +1,9 @@
 import os
 import subprocess
+import tempfile
 from pathlib import Path
+
+import gdstk
 
 MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 
@@ -24,3 +27,18 @@ def generate(specs, folder):
     missing = [name for name in specs if not (folder / f"{name}.gds").exists()]
     if missing:
         raise RuntimeError(f"magic wrote no GDS for {missing}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+
+def write_cell(name, draw, out):
+    """Draw one cell into a GDS file of its own, its Magic units in a folder of this run's own."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib = gdstk.Library(name, unit=1e-6, precision=1e-9)
+
+    # two builds at once must not share Magic's files
+    with tempfile.TemporaryDirectory(prefix="units_", dir=out.parent) as units:
+        cell = draw(lib, Path(units).resolve())
+    lib.add(cell)
+    lib.write_gds(str(out))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{out}: {name} {x1 - x0:.2f} x {y1 - y0:.2f} um")

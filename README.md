@@ -36,48 +36,58 @@ and a 1 uA reference current, and the column line carries 2 pF.
 ## Results
 
 The figures below come from the clean-clone CI run of this landing (`.ci/run`, which calls
-`make test`), in which `signoff run signoff/core.toml` and `signoff run signoff/column.toml` each
-end in SIGNOFF PASS.  The worst corner is given; `doc/datasheet.rst` has every corner.  Every
-whole-column bench simulates the extracted core (sink, boost amplifier, CDS capacitors and
-switches) with the pixel, test pixel, bias, buffer and shifters from their schematics; signoff's
-row lines call these "on the schematic", and its notes list the blocks that are not extracted.
+`make test`), in which `signoff run` ends in SIGNOFF PASS for `signoff/core.toml` and
+`signoff/buf.toml`, and in SIGNOFF OPEN for `signoff/column.toml`, whose only failures are the
+two supply rejection rows of `signoff/pending`.  The worst corner is given; `doc/datasheet.rst`
+has every corner.  Every whole-column bench simulates the extracted core (sink, boost amplifier,
+CDS capacitors and switches) and the extracted buffer, with the pixel, test pixel, bias and
+shifters from their schematics; signoff's row lines call these "on the schematic", and its notes
+list the blocks that are not extracted.
 
 | row | limit | figure | where | source | run (bench) |
 |---|---|---|---|---|---|
-| current flatness, 0.4 to 1.5 V | 1 % max | 0.0021 % | ss_cold | extracted core | `sink_sweep` |
-| core current flatness, core alone | 1 % max | 0.0021 % | ss_cold | extracted core, bias schematic | `core_sweep` (`signoff/core.toml`) |
-| settling, 1 us after TX falls | 0.5 mV max | 0.18 mV | ff_hot | extracted core | `settle` |
-| wake-up after 100 us of power-down | 500 ns max | 354 ns | ss_cold | extracted core | `wake` |
-| wake-up after a long power-down (own row) | 500 ns max | 342 ns | ss_cold | extracted core | `wake_leaked` |
-| active current, VDDA + VDDD + IREF | 20 uA max | 13.5 uA | tt | extracted core | `power` |
-| power-down current, 85 C, 3.6 V | 50 nA max | 7.4 nA | ff_hot | extracted core | `pd` |
-| test-path gain against pixel path | 2 % max | 0.12 % | ss_hot | extracted core | `testgain` |
-| offset at OUT, sigma of 30 samples | 3 mV max | 2.42 mV | tt | extracted core | `offset` |
-| read swing for a 0.7 V column step | 0.5 V min | 0.557 V | tt | extracted core | `read` |
-| read swing, same charge | 0.45 V min | 0.495 V | ss_hot | extracted core | `read` |
-| boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 65.3 deg | ff_cold, 1.5 V | extracted core | `boost_loop` |
-| buffer phase margin, 1 pF | 60 deg min | 76.9 deg | ss_cold | schematic | `buf_loop` |
-| first read after supply ramps | 1 % max | 4e-5 % | ff_hot | extracted core | `startup` |
-| model against the transistors | 2 mV max | 0.39 mV | ss_hot | model and extracted core | `model` |
+| current flatness, 0.4 to 1.5 V | 1 % max | 0.0021 % | ss_hot | extracted core and buffer | `sink_sweep` |
+| core current flatness, core alone | 1 % max | 0.0021 % | ss_hot | extracted core, bias schematic | `core_sweep` (`signoff/core.toml`) |
+| settling, 1 us after TX falls | 0.5 mV max | 0.18 mV | ff_hot | extracted core and buffer | `settle` |
+| wake-up after 100 us of power-down | 500 ns max | 311 ns | ss_cold | extracted core and buffer | `wake` |
+| wake-up after a long power-down (own row) | 500 ns max | 378 ns | ss_cold | extracted core and buffer | `wake_leaked` |
+| active current, VDDA + VDDD + IREF | 20 uA max | 13.2 uA | tt | extracted core and buffer | `power` |
+| power-down current, 85 C, 3.6 V | 50 nA max | 7.5 nA | ff_hot | extracted core and buffer | `pd` |
+| test-path gain against pixel path | 2 % max | 0.13 % | ss_hot | extracted core and buffer | `testgain` |
+| offset at OUT, sigma of 30 samples | 3 mV max | 2.10 mV | tt | extracted core and buffer | `offset` |
+| read swing for a 0.7 V column step | 0.5 V min | 0.555 V | tt | extracted core and buffer | `read` |
+| read swing, same charge | 0.45 V min | 0.493 V | ss_hot | extracted core and buffer | `read` |
+| boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 64.7 deg | ff_cold, 1.5 V | extracted core and buffer | `boost_loop` |
+| buffer phase margin, 1 pF | 60 deg min | 75.5 deg | ss_cold | extracted buffer | `buf_loop` |
+| buffer phase margin, drawn (`buf.limits.toml`) | 60 deg min | 75.5 deg | ss_cold | extracted buffer | `buf_loop` (`signoff/buf.toml`) |
+| first read after supply ramps | 1 % max | 4e-5 % | ff_hot | extracted core and buffer | `startup` |
+| model against the transistors, dark to a 0.4 V column | 2 mV max | 1.05 mV | ff_cold | model, extracted core and buffer | `model` |
 | read noise, estimate (stretch) | 500 uV max | 239 uV | ff_hot | schematic, .noise estimate | `noise` |
-| test-path gain, finer (stretch) | 0.5 % max | 0.12 % | ss_hot | extracted core | `testgain` |
+| test-path gain, finer (stretch) | 0.5 % max | 0.13 % | ss_hot | extracted core and buffer | `testgain` |
+| supply rejection, 100 kHz and 1 MHz (own aim, pending) | 0.03 V/V max | 0.834 V/V, unmet | ss_cold | extracted core and buffer | `psrr` |
+| supply rejection, 10 kHz (own aim, pending) | 0.03 V/V max | 0.877 V/V, unmet | ff_cold | extracted core and buffer | `psrr_lf` |
 | sequencer bench, failed checks | 0 | 0 | | RTL and model in Icarus | `seq_tb` |
 | sequencer reset, unknown outputs | 0 | 0 | | RTL in Icarus | `seq_reset` |
 | routed sequencer, violations | 0 | 0 | | routed netlist | `seq_flow` |
 | sequencer slack, slow and fast, 5 % derate | 0 ns min | 1.46 and 0.12 ns | | routed netlist, OpenSTA | `seq_flow` |
 | core DRC (KLayout and Magic) and LVS | zero errors, match | clean, 44 devices and 19 ports match | | layout | `signoff run signoff/core.toml` |
+| buffer DRC (KLayout and Magic) and LVS | zero errors, match | clean, 16 devices and 7 ports match | | layout | `signoff run signoff/buf.toml` |
 
-Outside CI, `make offset100` gives an offset sigma of 2.36 mV over 100 samples at tt (extracted
-core), and `make crossings` met every row at the four crossings of `doc/crossings.rst`.
+The supply rejection rows hold the figures for VDDA; VDDD's ripple moves OUT by 0.0002 V/V or
+less at every frequency and corner.  The curves are in `doc/plots/psrr.png`.
+
+Outside CI, `make offset100` gives an offset sigma of 2.25 mV over 100 samples at tt (extracted
+core and buffer), and `make crossings` met every row at the four crossings of `doc/crossings.rst`,
+both on this landing's design.
 
 The sequencer serves every column of an array, so it is not in the column's current figures.
 Its flow bench prints its own figures from OpenSTA's default switching activity at 5 MHz: 14 to
 16 uA active, and 0.6 uA standby at the slow library's 100 C (0.8 nA at the fast one's -40 C).
 
-The boost loop's phase margin and the wake-up rows moved when the core was first extracted, and
-the boost's folding current was raised to restore them (see the design failures).  The supply
-rejection and the model over the whole swing, findings V3 and V4 of the design review, stand in
-`signoff/pending`.
+In this landing the kick lines moved onto reservoirs (finding K3) and the buffer was drawn; the
+wake-up at ss_cold went from 354 to 311 ns and the leaked wake-up from 342 to 378 ns.  The
+model's levels now run from the dark level to a 0.4 V column (finding V4).  The supply rejection, finding V3,
+stands in `signoff/pending` after three recorded attempts.
 
 ## Use
 
@@ -207,6 +217,15 @@ before and after each read, towards a bench level 0.15 V below the transfer gate
 so that a plain junction behaves like a pinned diode.  Where a mismatch sample puts the copy's
 own barrier below that level, the junction rests at the barrier instead.  The bright read's charge (7.26 fC) is set for a 0.7 V column step at tt on the
 extracted core and kept at every corner.
+
+In the compatibility mode that signoff runs ngspice in, the operating point of the decks with the
+sequencer in the loop fails at some corners, and ngspice starts the transient from its fallback
+instead.  In the CI run this was so for `read`, `settle`, `wake`, `wake_leaked` and `testgain` at
+ss_cold and ff_cold (`testgain` at tt too), for `psrr` and `psrr_lf` at tt, ss_cold and ff_cold,
+and for 2 of the 30 `offset` samples; signoff notes each bench.  `read`, `offset`, `testgain`,
+`wake`, `psrr` and `psrr_lf` begin with a read that is not measured, in which the fallback's
+nodes settle.  `settle` and `wake_leaked` measure their first read from the fallback's state
+(`wake_leaked` with its held gates set to VSS).
 
 With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
 holds it, since its final value is taken 5 us after TX falls.
