@@ -160,8 +160,9 @@ Offset margin on the extracted core
 
 
 Clamp level that follows VDDA
-    A 10 mV sine on VDDA moved OUT on a dark read by 0.78 V/V at 100 kHz and 0.37 V/V at 1 MHz
-    (``psrr``, tt), against the project's aim of 0.03 V/V.  Cause: VCL is VDDA less a
+    A 10 mV sine on VDDA moves OUT on a dark read by 0.83 V/V at 100 kHz, 0.55 V/V at 1 MHz and
+    0.88 V/V at 10 kHz at tt (``psrr`` and ``psrr_lf`` in the CI run of this landing), against the
+    project's aim of 0.03 V/V.  Cause: VCL is VDDA less a
     gate-source voltage, so the clamp takes VDDA's ripple at its release almost 1:1.  Three
     attempts to make the clamp level follow VDDA's average rather than VDDA, by a small
     capacitor that shares charge with a 3 to 5 pF hold on the followers' gates once a read, were

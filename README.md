@@ -38,7 +38,7 @@ and a 1 uA reference current, and the column line carries 2 pF.
 The figures below come from the clean-clone CI run of this landing (`.ci/run`, which calls
 `make test`), in which `signoff run` ends in SIGNOFF PASS for `signoff/core.toml` and
 `signoff/buf.toml`, and in SIGNOFF OPEN for `signoff/column.toml`, whose only failures are the
-two supply rejection rows of `signoff/pending`.  The worst corner is given; `doc/datasheet.rst`
+two supply rejection rows of `signoff/pending` (wall time 1428 s).  The worst corner is given; `doc/datasheet.rst`
 has every corner.  Every whole-column bench simulates the extracted core (sink, boost amplifier,
 CDS capacitors and switches) and the extracted buffer, with the pixel, test pixel, bias and
 shifters from their schematics; signoff's row lines call these "on the schematic", and its notes
