@@ -114,10 +114,12 @@ xkbdn kickb kick kn VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 * each kicked gate's plate then rests on that gate's own reference (vss for the nmos gates, vdda
 * for vbp) and vdda's ripple does not reach the bias currents through the kick capacitors.
 xkrs kr EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switches of 1/0.5, recharge 2 pf in nanoseconds of power-down
 xkrc kr VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * 2 pf, the kick falls 7 % short of vdda and the capacitors below are sized for that
 xkns kn ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xknc kn VDDA sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 2 pf, the same share for kickb's fall
 * falling kick of vbp, taken after the rising one so that the vbp clamp is off first
 * each capacitor carries its gate from the rail it is clamped to in power-down to its operating point
 * when en rises, and back when en falls, so every wake starts from the same charge

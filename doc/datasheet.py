@@ -79,8 +79,9 @@ def printed(path):
     figures = {}
     for line in path.read_text().splitlines():
         name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
+        if not equals:
+            raise SystemExit(f"{path}: unreadable line {line!r}")
+        figures[name.strip()] = float(value)
     if not figures:
         raise SystemExit(f"{path}: no figures")
     return figures

@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from datasheet import printed  # noqa: E402
 
 
 def plot_read(folder, target):
@@ -47,22 +48,12 @@ def plot_sink(folder, target):
     figure.savefig(target)
 
 
-def rejection(path):
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        name, _, value = line.partition("=")
-        if not value:
-            raise SystemExit(f"{path}: unreadable line {line!r}")
-        figures[name.strip()] = float(value)
-    return figures
-
-
 def plot_psrr(folder, target):
     frequencies = [1e4, 1e5, 1e6]
     figure, axis = plt.subplots(figsize=(6, 4), dpi=90)
     for number, corner in enumerate(("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")):
-        low = rejection(Path(folder) / "psrr_lf" / corner / "post.log")
-        high = rejection(Path(folder) / "psrr" / corner / "post.log")
+        low = printed(Path(folder) / "psrr_lf" / corner / "post.log")
+        high = printed(Path(folder) / "psrr" / corner / "post.log")
         color = f"C{number}"
         axis.loglog(frequencies, [low["a10k_vv"], high["a100k_vv"], high["a1m_vv"]], "o-", color=color,
                     label=f"VDDA {corner}")
