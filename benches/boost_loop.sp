@@ -21,7 +21,7 @@ xpo  iref pd sup sup sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.
 * column driven by the test pixel, its level set by vtest in a dc pre-run
 vfd  fdx 0 1.5
 rfd  fdx fd 1k
-xtp  fd sel 0 sel col vdda 0 tpixel
+xtp  fd sel 0 sel col vdda vdda 0 tpixel
 ccol col 0 2p
 
 * core in the settle phase (clamp open, sample closed), loop broken between the boost

@@ -1,6 +1,7 @@
 * supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+vddpix vddpix 0 {vdd}
 
 * reference: 1 ua mirrored by a kit pmos pair from a bench supply equal to vdda
 vbench vbench 0 {vdd}
@@ -13,7 +14,7 @@ viref iref_src iref 0
 rvtest vtest_src vtest 1k
 
 * column with its loads; the sink's end of the column line joins it through the ammeter vcols
-xcol vdda vddd 0 iref vtest pd col cols out vcl en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+xcol vdda vddpix vddd 0 iref vtest pd col cols out vcl en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
 vcols col cols 0
 ccol col 0 2p
 cout out 0 1p

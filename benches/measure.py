@@ -273,7 +273,14 @@ def ripple_amplitude(phases, deltas):
 
 
 def figure_psrr(folder, name, ripple, lanes, reads):
-    """OUT's change per volt of supply ripple in each lane against the clean lane, worst first."""
+    """OUT's change per volt of supply ripple in each lane against the clean lane, worst first.
+
+    A lane's name starts with its supply (a for VDDA, d for VDDD, p for VDDPIX).  worst_vv takes
+    VDDA and VDDD, and pixel_vv the pixel supply, which has its own aim.
+    """
+    unknown = [lane for lane in lanes if lane[0] not in "adp"]
+    if unknown:
+        raise MeasureError(f"lanes {unknown} name no supply")
     t, c = load(folder / f"{name}.txt", ["valid", "shr_i", "out_ref"] + [f"out_{lane}" for lane in lanes])
     vddd = vddd_level()
     half = 0.5 * vddd
@@ -285,7 +292,12 @@ def figure_psrr(folder, name, ripple, lanes, reads):
         deltas = [a - b for a, b in zip(rippled, clean)]
         phases = [2 * math.pi * frequency * clamp for clamp in clamps]
         figures[f"{lane}_vv"] = ripple_amplitude(phases, deltas) / ripple
-    return {"worst_vv": max(figures.values()), **figures}
+    summary = {}
+    for figure, supplies in (("worst_vv", "ad"), ("pixel_vv", "p")):
+        values = [figures[f"{lane}_vv"] for lane in lanes if lane[0] in supplies]
+        if values:
+            summary[figure] = max(values)
+    return {**summary, **figures}
 
 
 FIGURES = {
@@ -298,8 +310,10 @@ FIGURES = {
     "testgain": figure_testgain,
     "startup": figure_startup,
     "psrr": lambda folder: figure_psrr(folder, "psrr", 10e-3,
-                                       {"a1m": 1e6, "a100k": 1e5, "d1m": 1e6, "d100k": 1e5}, 4),
-    "psrr_lf": lambda folder: figure_psrr(folder, "psrr_lf", 10e-3, {"a10k": 1e4, "d10k": 1e4}, 3),
+                                       {"a1m": 1e6, "a100k": 1e5, "d1m": 1e6, "d100k": 1e5,
+                                        "p1m": 1e6, "p100k": 1e5}, 4),
+    "psrr_lf": lambda folder: figure_psrr(folder, "psrr_lf", 10e-3,
+                                          {"a10k": 1e4, "d10k": 1e4, "p10k": 1e4}, 3),
 }
 
 

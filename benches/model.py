@@ -195,6 +195,9 @@ def main():
     print(f"out_offset_mv = {parameters['out_offset'] * 1e3:.6g}")
     print(f"dark_fd_v = {reset_level:.6g}")
     print(f"lowest_gate_v = {levels[-1]:.6g}")
+    print(f"out_dark_v = {transistors[0]:.6g}")
+    print(f"out_lowest_v = {transistors[-1]:.6g}")
+    print(f"swing_to_lowest_v = {transistors[0] - transistors[-1]:.6g}")
     for k, error in enumerate(errors):
         print(f"diff_{k}_mv = {error:.6g}")
 

@@ -1,4 +1,4 @@
-pd: power-down current into VDDA, VDDD and IREF after a row read, reference applied
+pd: power-down current into VDDA, VDDPIX, VDDD and IREF after a row read, reference applied
 
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -19,9 +19,9 @@ vvtest vtest_src 0 2.4
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdda) i(vddd) i(viref) iref
+save i(vdda) i(vddpix) i(vddd) i(viref) iref
 tran 5n 34.6u
-let i_total = -i(vdda) - i(vddd) + i(viref)
+let i_total = -i(vdda) - i(vddpix) - i(vddd) + i(viref)
 let iref = v(iref)
 wrdata pd.txt i_total iref
 .endc

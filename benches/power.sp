@@ -1,4 +1,4 @@
-power: mean current into VDDA, VDDD and IREF over a bright row read that follows another
+power: mean current into VDDA, VDDPIX, VDDD and IREF over a bright row read that follows another
 
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -25,9 +25,9 @@ vvtest vtest_src 0 2.4
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdda) i(vddd) i(viref) en_i valid
+save i(vdda) i(vddpix) i(vddd) i(viref) en_i valid
 tran 1n 9.4u
-let i_total = -i(vdda) - i(vddd) + i(viref)
+let i_total = -i(vdda) - i(vddpix) - i(vddd) + i(viref)
 wrdata power.txt i_total en_i valid
 .endc
 .end

@@ -1,4 +1,4 @@
-psrr: dark reads of columns with 10 mV on VDDA or VDDD at 100 kHz and 1 MHz, against a clean column
+psrr: dark reads of columns with 10 mV on VDDA, VDDD or VDDPIX at 100 kHz and 1 MHz, against a clean column
 
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -39,19 +39,23 @@ vdda_a1m vdda_a1m 0 sin({vdd} {ripple} 1meg)
 vdda_a100k vdda_a100k 0 sin({vdd} {ripple} 100k)
 vddd_d1m vddd_d1m 0 sin({vddd} {ripple} 1meg)
 vddd_d100k vddd_d100k 0 sin({vddd} {ripple} 100k)
+vddpix_p1m vddpix_p1m 0 sin({vdd} {ripple} 1meg)
+vddpix_p100k vddpix_p100k 0 sin({vdd} {ripple} 100k)
 
 * lanes
-xref vdda_ref vddd_ref out_ref vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
-xa1m vdda_a1m vddd_ref out_a1m vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
-xa100k vdda_a100k vddd_ref out_a100k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
-xd1m vdda_ref vddd_d1m out_d1m vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
-xd100k vdda_ref vddd_d100k out_d100k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xref vdda_ref vdda_ref vddd_ref out_ref vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xa1m vdda_a1m vdda_ref vddd_ref out_a1m vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xa100k vdda_a100k vdda_ref vddd_ref out_a100k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xd1m vdda_ref vdda_ref vddd_d1m out_d1m vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xd100k vdda_ref vdda_ref vddd_d100k out_d100k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xp1m vdda_ref vddpix_p1m vddd_ref out_p1m vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xp100k vdda_ref vddpix_p100k vddd_ref out_p100k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
 
 .control
 set wr_singlescale
 set wr_vecnames
-save valid shr_i out_ref out_a1m out_a100k out_d1m out_d100k
+save valid shr_i out_ref out_a1m out_a100k out_d1m out_d100k out_p1m out_p100k
 tran 5n 21.6u
-wrdata psrr.txt valid shr_i out_ref out_a1m out_a100k out_d1m out_d100k
+wrdata psrr.txt valid shr_i out_ref out_a1m out_a100k out_d1m out_d100k out_p1m out_p100k
 .endc
 .end

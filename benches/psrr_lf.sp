@@ -1,4 +1,4 @@
-psrr_lf: dark reads of columns with 10 mV at 10 kHz on VDDA or VDDD, against a clean column
+psrr_lf: dark reads of columns with 10 mV at 10 kHz on VDDA, VDDD or VDDPIX, against a clean column
 
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -35,17 +35,19 @@ vdda_ref vdda_ref 0 {vdd}
 vddd_ref vddd_ref 0 {vddd}
 vdda_a10k vdda_a10k 0 sin({vdd} {ripple} 10k)
 vddd_d10k vddd_d10k 0 sin({vddd} {ripple} 10k)
+vddpix_p10k vddpix_p10k 0 sin({vdd} {ripple} 10k)
 
 * lanes
-xref vdda_ref vddd_ref out_ref vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
-xa10k vdda_a10k vddd_ref out_a10k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
-xd10k vdda_ref vddd_d10k out_d10k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xref vdda_ref vdda_ref vddd_ref out_ref vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xa10k vdda_a10k vdda_ref vddd_ref out_a10k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xd10k vdda_ref vdda_ref vddd_d10k out_d10k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
+xp10k vdda_ref vddpix_p10k vddd_ref out_p10k vtest sh en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i vbench lane
 
 .control
 set wr_singlescale
 set wr_vecnames
-save valid shr_i out_ref out_a10k out_d10k
+save valid shr_i out_ref out_a10k out_d10k out_p10k
 tran 10n 75.8u
-wrdata psrr_lf.txt valid shr_i out_ref out_a10k out_d10k
+wrdata psrr_lf.txt valid shr_i out_ref out_a10k out_d10k out_p10k
 .endc
 .end

@@ -28,13 +28,13 @@ iref_d mref_d 0 1u
 xmref_din mref_d mref_d vbench_d vbench_d sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmref_dout iref_d mref_d vbench_d vbench_d sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* columns with their loads and dark photodiodes
-xcola vdda_a vddd_a 0 iref_a vtest pd_a col_a cols_a out_a vcl_a en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+* columns with their loads and dark photodiodes; each pixel supply ramps with its vdda
+xcola vdda_a vdda_a vddd_a 0 iref_a vtest pd_a col_a cols_a out_a vcl_a en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
 vcols_a col_a cols_a 0
 ccol_a col_a 0 2p
 cout_a out_a 0 1p
 xpd_a pd_a sh 0 photodiode
-xcold vdda_d vddd_d 0 iref_d vtest pd_d col_d cols_d out_d vcl_d en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
+xcold vdda_d vdda_d vddd_d 0 iref_d vtest pd_d col_d cols_d out_d vcl_d en_i sel_i rst_i tx_i selt_i rstt_i shr_i shs_i column
 vcols_d col_d cols_d 0
 ccol_d col_d 0 2p
 cout_d out_d 0 1p

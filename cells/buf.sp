@@ -17,9 +17,10 @@ xinp  d1  S   cs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=6
 xinn  OUT OUT cs  VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * mirror load
-* gm/id 5.4, long l so its offset is 1.0 mv at the input, mirror pole at twice the ugf
-xldd  d1  d1  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xldo  OUT d1  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w/l of 2 lowers its source-gate voltage, so the input follows up to 2.78 v at vdda 3.0 v
+* (buf_range, 0.14 v above w=4); l of 8 keeps the offset sigma at 1.6 mv, as before
+xldd  d1  d1  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xldo  OUT d1  VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * start-up kick
 xkup kick ENB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,5 +1,5 @@
 * column readout: one column from pixel to buffered cds output
-.subckt column VDDA VDDD VSS IREF VTEST PD COL COLS OUT VCL EN_I SEL_I RST_I TX_I SELT_I RSTT_I SHR_I SHS_I
+.subckt column VDDA VDDPIX VDDD VSS IREF VTEST PD COL COLS OUT VCL EN_I SEL_I RST_I TX_I SELT_I RSTT_I SHR_I SHS_I
 
 * control shifters
 xls_en   EN_I   en   enb   VDDD VDDA VSS ls
@@ -12,8 +12,8 @@ xls_shr  SHR_I  shr  shrb  VDDD VDDA VSS ls
 xls_shs  SHS_I  shs  shsb  VDDD VDDA VSS ls
 
 * pixels
-xpix  PD tx rst sel COL VDDA VSS pixel
-xtpix VTEST rstt rsttb selt COL VDDA VSS tpixel
+xpix  PD tx rst sel COL VDDPIX VSS pixel
+xtpix VTEST rstt rsttb selt COL VDDPIX VDDA VSS tpixel
 
 * sink, boost and cds, drawn as one cell; the boost output drives the cascode gate here
 xcore COL COLS vg vg ibn vbp vbn vcn vref VCL s shr shrb shs shsb en enb VDDA VSS core

@@ -26,7 +26,7 @@ NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 SWITCH = {"nf": 1, "guard": 0, "botc": 0}
 UNITS = {
     "buf_pair": (NFET, {"w": 16, "l": 4, "nf": 1, "guard": 0}),
-    "buf_load": (PFET, {"w": 2, "l": 8, "nf": 1, "guard": 0}),
+    "buf_load": (PFET, {"w": 8, "l": 8, "nf": 1, "guard": 0}),
     "buf_tail": (NFET, {"w": 2, "l": 4, "nf": 9, "guard": 0}),
     "buf_dio": (NFET, {"w": 2, "l": 4, "nf": 2, "guard": 0}),
     "buf_tsw": (NFET, {"w": 4, "l": 0.5, **SWITCH}),
@@ -285,12 +285,16 @@ def draw_buf(lib, units):
             continue
         x = (source[0] + source[2]) / 2
         rect(cell, "met1", x - 0.115, source[1], x + 0.115, load_ring[3] - RING / 2)
-        terminals.append((LOAD_NETS[role], snap((drain[0] + drain[2]) / 2), drain[1], drain[3], "middle"))
+        # the point of the strip farthest from the pair's stubs, which rise to the same tracks
+        taken = [t[1] for t in terminals]
+        spots = [snap(drain[0] + 0.3 + 0.05 * k) for k in range(int((drain[2] - drain[0] - 0.6) / 0.05) + 1)]
+        spot = max(spots, key=lambda x: min(abs(x - t) for t in taken))
+        terminals.append((LOAD_NETS[role], spot, drain[1], drain[3], "middle"))
     active = [d for role, d in load if role != "dummy"]
     gate_bar = extent(active[0].sides + active[-1].sides)
     middle = (gate_bar[1] + gate_bar[3]) / 2
     rect(cell, "met1", gate_bar[0], middle - 0.13, gate_bar[2], middle + 0.13)
-    gap_x = snap((active[0].diff[2] + active[1].diff[0]) / 2)
+    gap_x = snap((active[1].diff[2] + active[2].diff[0]) / 2)
     terminals.append(("d1", gap_x, middle - 0.13, middle + 0.13, "middle"))
 
     # supply strap from the load ring down to the lower channel

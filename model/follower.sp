@@ -20,7 +20,7 @@ xmref_out iref mref vbench vbench sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 a
 * test pixel on the column with the core and its biases, the buffer as the vb load
 vvtest vtest_src 0 2.4
 rvtest vtest_src vtest 1k
-xtp vtest selt rsttb selt col vdda 0 tpixel
+xtp vtest selt rsttb selt col vdda vdda 0 tpixel
 xcore col col vg vg ibn vbp vbn vcn vref vcl s en enb en enb en enb vdda 0 core
 xbias iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
 xbuf vcl out vb en enb vdda 0 buf

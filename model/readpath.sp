@@ -26,7 +26,7 @@ rshs shss shs 1k
 rshsb shsbs shsb 1k
 rvtest vtest_src vtest 1k
 
-xtp vtest rstt rsttb selt col vdda 0 tpixel
+xtp vtest rstt rsttb selt col vdda vdda 0 tpixel
 xcore col col vg vg ibn vbp vbn vcn vref vcl s shr shrb shs shsb en enb vdda 0 core
 xbias iref en enb ibn vbp vbn vcn vb vref vcl vdda 0 bias
 xbuf s out vb en enb vdda 0 buf

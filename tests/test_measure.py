@@ -332,6 +332,28 @@ def test_psrr_worst_lane_in_both_orders(tmp_path, monkeypatch):
     assert forward["worst_vv"] == backward["worst_vv"] == pytest.approx(0.04, rel=1e-3)
 
 
+def test_psrr_keeps_the_pixel_supply_apart(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.3e-3, 0.7, lanes=("a1m", "p1m"))
+    text = (tmp_path / "psrr.txt").read_text().splitlines()
+    names = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[names.index("out_p1m")] = f"{3 * float(row[names.index('out_p1m')]) - 2 * float(row[names.index('out_ref')]):.12e}"
+    (tmp_path / "psrr.txt").write_text("\n".join([" ".join(names)] + [" ".join(r) for r in rows]) + "\n")
+    for lanes in ({"a1m": 1e6, "p1m": 1e6}, {"p1m": 1e6, "a1m": 1e6}):
+        figures = measure.figure_psrr(tmp_path, "psrr", 10e-3, lanes, 4)
+        assert figures["worst_vv"] == pytest.approx(0.03, rel=1e-3)
+        assert figures["pixel_vv"] == pytest.approx(0.09, rel=1e-3)
+
+
+def test_psrr_fails_on_a_lane_without_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, 0.0, lanes=("x1m",))
+    with pytest.raises(measure.MeasureError):
+        measure.figure_psrr(tmp_path, "psrr", 10e-3, {"x1m": 1e6}, 4)
+
+
 def test_psrr_fails_on_too_few_reads(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, 0.0, reads=2)
