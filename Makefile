@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/column.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := x_ss_cold_high_supply,x_ff_hot_low_supply,x_ss_hot_fast_passives,x_ff_cold_slow_passives
-CROSSING_BENCHES := sink_sweep boost_loop buf_loop read settle startup
+CROSSING_BENCHES := sink_sweep boost_loop buf_loop read settle startup pixel_paths buf_range
 
 .PHONY: all setup gmid sizing rtl layout read plots crossings offset100 datasheet test clean
 

@@ -8,6 +8,7 @@ The first argument holds the column's, the core's and the buffer's signoff folde
 
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -24,7 +25,11 @@ SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "
 DRAWN = "extracted core and buffer, the other blocks from their schematics"
 BENCH_SOURCES = {
     **{bench: DRAWN for bench in ("sink_sweep", "boost_loop", "read", "wake", "settle", "power", "pd",
-                                  "testgain", "startup", "offset", "wake_leaked", "psrr", "psrr_lf")},
+                                  "testgain", "startup", "offset", "wake_leaked", "psrr", "psrr_lf",
+                                  "photo")},
+    "clamp_rejection": "bias from its schematic, its clamp load",
+    "pixel_paths": "pixel and bias from their schematics, extracted core and buffer",
+    "buf_range": "extracted buffer",
     "core_sweep": "extracted core, the bias from its schematic",
     "buf_loop": "extracted buffer",
     "noise": "schematic, an estimate from .noise",
@@ -35,7 +40,10 @@ BENCH_SOURCES = {
 }
 RIPPLE = [("VDDA", "10 kHz", "psrr_lf", "a10k_vv"), ("VDDA", "100 kHz", "psrr", "a100k_vv"),
           ("VDDA", "1 MHz", "psrr", "a1m_vv"), ("VDDD", "10 kHz", "psrr_lf", "d10k_vv"),
-          ("VDDD", "100 kHz", "psrr", "d100k_vv"), ("VDDD", "1 MHz", "psrr", "d1m_vv")]
+          ("VDDD", "100 kHz", "psrr", "d100k_vv"), ("VDDD", "1 MHz", "psrr", "d1m_vv"),
+          ("VDDPIX", "10 kHz", "psrr_lf", "p10k_vv"), ("VDDPIX", "100 kHz", "psrr", "p100k_vv"),
+          ("VDDPIX", "1 MHz", "psrr", "p1m_vv")]
+ELECTRON = 1.602e-19
 
 
 PENDING = ROOT / "signoff" / "pending"
@@ -119,6 +127,59 @@ def ripple_section(folder):
     return lines + table(["Supply", "Frequency"] + list(CORNERS), body)
 
 
+def photo_section(folder):
+    """Photo-response in electrons at OUT, as EMVA Standard 1288 defines its figures."""
+    lines = ["photo-response", "-" * 14, "",
+             "From reads of 1 to 200% of the bright charge at each corner (``photo``) and the noise "
+             "estimate of the read path (``noise``, schematic, .noise plus sampled kT/C).  The conversion "
+             "gain is the slope of the best straight line through the reads of 5 to 100% of the bright "
+             "charge, and the read noise in electrons is the noise at OUT over that gain.  The dynamic "
+             "range is the saturation charge over the read noise.", ""]
+    body = []
+    for corner in CORNERS:
+        photo = printed(folder / "column" / "spec" / "photo" / corner / "post.log")
+        noise = printed(folder / "column" / "spec" / "noise" / corner / "run.log")
+        noise_e = noise["vn_uv"] / photo["cg_uv_per_e"]
+        dynamic_range = 20 * math.log10(photo["sat_ke"] * 1e3 / noise_e)
+        body.append([corner, f"{photo['cg_uv_per_e']:.3g}", f"{photo['lin_pct']:.3g}", f"{photo['kept_e']:.3g}",
+                     f"{photo['sat_ke']:.3g}", f"{noise['vn_uv']:.3g}", f"{noise_e:.3g}", f"{dynamic_range:.1f}"])
+    header = ["Corner", "Conversion gain (uV/e-)", "Linearity error (%)", "Charge kept (e-)",
+              "Saturation (ke-)", "Read noise (uV)", "Read noise (e-)", "Dynamic range (dB)"]
+    return lines + table(header, body)
+
+
+def worst_record(row, records):
+    """The record with the figure farthest toward the row's limit, and the count of values."""
+    valued = [record for record in records if record["value"]]
+    if not valued:
+        return None
+    key = lambda record: float(record["value"])
+    return min(valued, key=key) if "min" in row and "max" not in row else max(valued, key=key)
+
+
+def summary_section(figures, pending):
+    lines = ["Summary", "-------", "",
+             "The worst figure of each row over the corners or samples of this run.  The sections below "
+             "give every corner.", ""]
+    body = []
+    for row in rows():
+        record = worst_record(row, figures.get(row["name"], []))
+        if record is None:
+            body.append([row["name"], f"{limit(row)} {row.get('unit', '')}".strip(), "none", "", "pending"])
+            continue
+        value = float(record["value"])
+        met = row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+        status = "met" if met else "unmet"
+        if row["name"] in pending:
+            status += ", pending"
+        elif row.get("stretch"):
+            status += ", stretch"
+        source = BENCH_SOURCES.get(bench_of(row), SOURCES.get(record["netlist"], record["netlist"]))
+        body.append([row["name"], f"{limit(row)} {row.get('unit', '')}".strip(),
+                     f"{value:.4g}", record["where"], f"{status}, {source}"])
+    return lines + table(["Row", "Limit", "Worst", "Where", "Status and source"], body)
+
+
 def curves_section():
     lines = ["curves", "-" * 6, "",
              "From the same run, by ``doc/plot.py``, and the layouts by ``layout/png.py``.", ""]
@@ -172,6 +233,7 @@ def main(folder, offset_log, target):
         "",
     ]
     pending = pending_rows()
+    lines += summary_section(figures, pending)
     for row in rows():
         title = row["name"].replace("_", " ")
         about = row.get("about", "").strip().replace("|", "\\|")
@@ -197,7 +259,8 @@ def main(folder, offset_log, target):
         lines += table(["Corner", f"Figure ({unit or 'count'})", "Source"], body)
         if row["name"] == "offset":
             lines += [offset100(offset_log), ""]
-    lines += ripple_section(folder) + area_section(folder) + sequencer_section(folder) + curves_section()
+    lines += (photo_section(folder) + ripple_section(folder) + area_section(folder) + sequencer_section(folder)
+              + curves_section())
     Path(target).write_text("\n".join(lines))
 
 

@@ -213,3 +213,52 @@ Model over the whole swing
     from 0.7915 to 0.7874 over the 2 V swing, which one gain can't follow.  Fix: the model takes the clamp-and-sample stage with the buffer as a table of output change
     against column step, from a block deck that steps the column over a grid reaching past the
     lowest level, and no longer as one gain.
+
+Select gate that moves the column with VDDA
+    With the pixel's drains on VDDPIX, SEL's gate, high on VDDA through the read, still moved the
+    column by 0.082 V/V at ff_hot at the dark level (``pixel_paths``, schematic pixel), where the
+    select device's source sits near 2.4 V and its body effect leaves it about 0.2 V of overdrive,
+    so it behaves half as a follower.  Widening it did not help: w=40 gave 0.026 V/V and w=80
+    0.025 V/V, because its gate capacitance couples into the column at 1 MHz as much as its
+    channel loses.  Fix: the select devices of both pixels are nfet_05v0_nvt (w=10 l=0.9), whose
+    low threshold keeps them deep in triode.  The path is 0.0059 V/V or less at every corner.  The
+    first choice, l=1, falls in a model bin that fails BSIM4's parameter check at ff (pdits
+    negative); signoff's runs skip that check, so it showed only in a plain ngspice run.
+
+Buffer via spacing after the mirror was widened
+    Widening the buffer's mirror units from w=2 to w=8 moved their drain strips, and a mirror
+    drain's stub landed 0.08 um from a pair stub of the same net (OUT) on the same metal-3 track
+    (KLayout via2.2).  Moving it along the strip then stacked two vias of d1 and OUT on adjacent
+    tracks.  Fix: each mirror drain's stub lands at the point of its strip farthest from every
+    stub already placed, so the spacing no longer depends on the units' sizes.
+
+Clamp level referred to VSS
+    The plan takes VCL from the reference current itself, run through the level's devices in
+    series ahead of M0, with a native follower as pull-up.  The first attempt was analysed and
+    simulated on the bias alone and dropped before a cell was written.
+
+    * The native follower sits in the substrate, so with its source near 2.4 V its gate-source
+      voltage at 1 uA is 0.54 to 0.61 V at ss_cold, not the 0.15 V of a grounded source.  Its
+      gate, the IREF pin, would need about 3.1 V with VDDA at 3.0 V, while the bench's reference
+      mirror already falls to 0.966 uA at a 2.7 V pin.
+    * Every gate-source voltage in the stack follows the reference current's magnitude.  Over 30
+      samples at tt IBN has a sigma of 3.48 mV, of which M0 takes 1.3 mV and the bench's
+      reference mirror the rest, and each further weak-inversion device adds about 2 mV in the
+      same direction, so the level's share of the offset row would be 5 mV or more against its
+      1 mV budget.
+
+    The level therefore stays VDDA less a gate-source voltage in this landing, and the rows that
+    it fails stand in ``signoff/pending``.  A level built on threshold differences, which cancel
+    the reference's magnitude and M0's mismatch, is the next attempt.
+
+Noise of switches that changes sign with the corner
+    On the real read path, five fully-on nfet_g5v0d10v5 switches (xsi, xs0, xsnr, xsnn and xsnc)
+    read positive thermal noise at tt and negative at ff_cold, so a survey at one corner left
+    negative noise in the estimate.  Fix: ``noise`` replaces by its on-resistance every switch
+    that reads negative at any of the five corners (eleven in all), and fails its run if a switch
+    that stays a transistor reads negative noise.
+
+Double-sampling weight applied at the analysis points
+    Weighting the column's spectrum by 4 sin^2(pi f dt) at 40 points a decade aliases above
+    1 MHz, where the weight swings faster than the grid.  Fix: the weight is averaged over each
+    point's frequency bin; a run on a dense grid agreed within 0.02 %.

@@ -59,11 +59,14 @@ def plot_psrr(folder, target):
                     label=f"VDDA {corner}")
         axis.loglog(frequencies, [low["d10k_vv"], high["d100k_vv"], high["d1m_vv"]], "s--", color=color,
                     lw=0.8, label=f"VDDD {corner}")
+        axis.loglog(frequencies, [low["p10k_vv"], high["p100k_vv"], high["p1m_vv"]], "^:", color=color,
+                    lw=0.8, label=f"VDDPIX {corner}")
     axis.axhline(0.03, color="tab:gray", lw=0.8)
+    axis.axhline(0.1, color="tab:gray", lw=0.8, ls=":")
     axis.set_xlabel("ripple frequency (Hz)")
     axis.set_ylabel("OUT change per volt of ripple (V/V)")
     axis.set_title("supply rejection of a dark read, extracted core and buffer")
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -18,7 +18,7 @@ and a 1 uA reference current, and the column line carries 2 pF.
 ## Block diagram
 
 ```
- VDDA ──────┬────────────────┬──────────────────────────────────────┐
+ VDDPIX ────┬────────────────┐        VDDA ─────────────────────────┐
             │                │                                      │
        pixel (4T)       tpixel (test)       cds                buf (5T OTA)
    PD─TX─FD─SF         VTEST─TG─FDt─SF   COL─┤C1├─A──SHS──S──┬──(+)
@@ -28,7 +28,7 @@ and a 1 uA reference current, and the column line carries 2 pF.
                      │
                M2 cascode ◄─ VG ─ boost (folded, PMOS input) ◄─ VREF
                      X ──────────────►
-               M1 sink ◄─ IBN ─ M0 ◄─ bias (IREF in; VREF, VCL, biases; EN)
+               M1 sink ◄─ IBN ─ M0 ◄─ bias (IREF in; VREF, VCL to VSS, biases; EN)
 
  sequencer (VDDD) ─► ls x 8 (cross-coupled, VDDD to VDDA) ─► en sel rst tx sel_t rst_t shr shs
 ```
@@ -131,6 +131,7 @@ kit's models.
 | port | direction | function |
 |---|---|---|
 | VDDA, VDDD, VSS | supply | analog supply, sequencer-side supply, ground |
+| VDDPIX | supply | pixel supply, the drains of both pixels' followers and resets |
 | IREF | input | 1 uA reference current, tied to VDDA in power-down |
 | VTEST | input | test pixel level |
 | PD | inout | photodiode of the array pixel |
