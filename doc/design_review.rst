@@ -5,7 +5,9 @@ The plan was reviewed before design work, and a second set of cases (P1 and P2) 
 against it later.  Each finding below held for the plan.  S1 was found in simulation, and its
 fix, a change to the row read, was reviewed in the same way.  K1 to K3 came from the review of
 the start-up kick that fixed P1.  V1 to V6 came from a review of the landed column by
-simulation, and X1 to X3 from the review of the drawn-core plan.  The table gives the failing case, its
+simulation, and X1 to X3 from the review of the drawn-core plan.  G1 to G4 came from a review of
+the signed-off column by simulation, and H1 to H5 from a review of the plan beyond the
+specification.  The table gives the failing case, its
 severity, the fix (or the reason for none) and the bench or test that covers it.  Bench names are
 those of ``signoff/column.toml``, and every bench runs at all five corners unless the row says
 otherwise.
@@ -224,4 +226,73 @@ otherwise.
        capacitors), and the drawn cells lost their wire and plate estimates.  No bench simulates
        the core from its schematic, so no bench-side estimate was needed.
      - LVS of ``signoff/core.toml``, ``read`` on the extracted core
-
+   * - G1
+     - OUT follows VDDA by 0.78 to 0.88 V/V from 10 kHz to 1 MHz, because VCL is VDDA less a
+       gate-source voltage, and the three recorded attempts averaged VDDA rather than leaving it.
+     - 10 mV of supply noise is 30 times the read noise
+     - The pixel's drains moved to VDDPIX.  VCL is still VDDA less a gate-source voltage: a level
+       fed by the reference current through devices ahead of M0 fails the offset row, because
+       every gate-source voltage follows the reference's magnitude (design failures, "Clamp level
+       referred to VSS").  Open, in ``signoff/pending``.
+     - ``clamp_rejection`` (AC on the bias), ``psrr`` and ``psrr_lf`` per supply, all unmet and
+       pending
+   * - G2
+     - The noise bench's proxy sink was a 1:1 mirror from an ideal source, so the column's
+       share read 1.6 times low.
+     - The stretch row held, but its figure was not the column's
+     - ``noise`` simulates the read path as it is, with the sink's 1:5 mirror, the fixture's
+       reference, the boost amplifier, the buffer and VCL sampled at clamp release.  Eleven
+       fully-on switches whose kit noise turns negative at some corner are replaced by their
+       on-resistance, each named in the deck.  The total is 300 to 352 uV.
+     - ``noise`` at every corner (schematic, an estimate)
+   * - G3
+     - A read of a tenth of the bright charge moved the column by 0 mV at tt, because the bench
+       photodiode rested above FD's reset level and kept about 1 fC.
+     - No low-light response on the bench, and no row saw it
+     - PHOTO_G3
+     - ``photo`` at every corner, row ``photo_linearity``
+   * - G4
+     - ``wake_leaked`` takes 378 ns at ss_cold against 500 ns, and 477 ns at one corner beyond
+       the five.
+     - Margin on ``wakeup`` and ``wakeup_leaked`` once the bias is drawn
+     - Open: the wake-up budget is redone with extracted capacitances when the bias is drawn.
+       This landing's figures are in the README.
+     - ``wake``, ``wake_leaked`` at every corner
+   * - H1
+     - A plain junction reset to the transfer gate's barrier either keeps charge back or spills
+       dark charge that varies with the barrier's mismatch (about 6 mV at OUT for one sigma).
+     - ``offset``, ``supply_rejection``, ``photo_linearity``
+     - PHOTO_H1
+     - ``photo`` at every corner, ``offset`` over 30 samples
+   * - H2
+     - A level referred to VSS and fed from VBP moves 0.03 to 0.05 V/V with VDDA, and a stack of
+       gate-source voltages spreads 0.4 to 0.5 V over the corners against a window of 0.45 V.
+     - ``clamp_rejection``, ``offset``, ``read_corners``
+     - The buffer's mirror load was widened first (top of its range up 0.14 V at VDDA 3.0 V),
+       and the window is tabled in ``doc/clamp_level.rst`` (2.27 to 2.78 V).  The reference-fed
+       level of the plan is not landed (see G1).
+     - ``buf_range``, ``model`` and ``pixel_paths`` at every corner; ``clamp_rejection`` pending
+   * - H3
+     - With the drains on VDDPIX, SEL's gate, high on VDDA through the read, moved the column
+       0.067 V/V at ff_hot (0.082 V/V in this project's AC run).
+     - ``supply_rejection`` stays unmet after a clean clamp level
+     - The select devices of both pixels are nfet_05v0_nvt (w=10 l=0.9).  Widening the 5 V
+       device to w=80 left 0.025 V/V through its gate capacitance.  The path is 0.0059 V/V or
+       less at every corner.
+     - ``pixel_paths`` at every corner (drain, SEL-gate and TX-gate paths apart), row
+       ``select_gate_path``
+   * - H4
+     - No row checked the clamp level of the first read after a long power-down.
+     - Every OUT figure stood for back-to-back reads only
+     - Row ``clamp_level_wake`` in ``wake_leaked``, which now holds a second read.  Today's
+       level misses it (65 mV at ss_cold, 6.7 mV at ff_cold); the rest clamps and kicks come with
+       the level referred to VSS.
+     - ``wake_leaked`` at every corner, pending
+   * - H5
+     - A filter on IBN that halves its noise would add about 180 ns to wake-up.
+     - ``wakeup``
+     - No remedy that costs wake-up time.  The honest estimate is 300 to 352 uV against the
+       plan's 320 uV budget, with the buffer at 149 to 180 uV (budget 120 uV) and VCL at 52 to
+       70 uV (budget 50 uV).  Holding IBN from clamp to sample would take the total to 237 to
+       280 uV (``noise`` prints it as ``vn_held_uv``).
+     - ``noise`` at every corner

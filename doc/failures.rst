@@ -235,7 +235,8 @@ Buffer via spacing after the mirror was widened
 Clamp level referred to VSS
     The plan takes VCL from the reference current itself, run through the level's devices in
     series ahead of M0, with a native follower as pull-up.  The first attempt was analysed and
-    simulated on the bias alone and dropped before a cell was written.
+    simulated on the bias alone (devices and Monte Carlo of IBN) and dropped before a cell was
+    written.
 
     * The native follower sits in the substrate, so with its source near 2.4 V its gate-source
       voltage at 1 uA is 0.54 to 0.61 V at ss_cold, not the 0.15 V of a grounded source.  Its
@@ -247,9 +248,27 @@ Clamp level referred to VSS
       same direction, so the level's share of the offset row would be 5 mV or more against its
       1 mV budget.
 
+    A second attempt built the level on threshold differences, VCL = IBN - Vgs(native) +
+    Vgs(NMOS step) + Vsg(PMOS), with the native steeper than M0 so that IBN's own movement cancels,
+    and held it with a loop whose only device on VDDA is the pull-up.  It was simulated on the bias
+    cell inside the column (schematic bias, extracted core and buffer) and dropped.
+
+    * The level sat in the window at every corner (2.29 V at ff_hot to 2.71 V at ss_cold), and a
+      5 % larger reference moved it by 0.3 mV against 3.3 mV at IBN.
+    * VDDA still reached VCL by 0.018 to 0.026 V/V at 1 MHz (``clamp_rejection``).  The clamp's
+      own load couples VDDA into VCL at 1 MHz (the CDS switches' wells and the controls driven
+      from VDDA): with an ideal level behind a resistor, 20, 50 and 200 kOhm gave 0.0028, 0.0057
+      and 0.0096 V/V from VDDA and the controls together, so the driver must stay under about
+      20 kOhm at 1 MHz, 2 to 2.5 uA in weak inversion.
+    * The mirror that pushed the NMOS step gave a VCL sigma of 4.6 mV over 30 samples at tt;
+      larger devices brought it to 1.6 mV, but their gates on IBN slowed ``wake_leaked`` to
+      3.2 us.
+    * The loop crosses over near 50 kHz, so VCL was still 0.9 V low when SHR fell in ``read``,
+      and the offset sigma was 12.5 mV.
+
     The level therefore stays VDDA less a gate-source voltage in this landing, and the rows that
-    it fails stand in ``signoff/pending``.  A level built on threshold differences, which cancel
-    the reference's magnitude and M0's mismatch, is the next attempt.
+    it fails stand in ``signoff/pending``.  A third attempt needs 2 to 3 uA in the level's output
+    stage, which the active-current budget must make room for, and kicks on the loop's slow nodes.
 
 Noise of switches that changes sign with the corner
     On the real read path, five fully-on nfet_g5v0d10v5 switches (xsi, xs0, xsnr, xsnn and xsnc)
