@@ -23,4 +23,4 @@ xpd pd sh 0 photodiode
 
 * signal charge of a bright read, set at tt for a 0.7 V column step on the extracted core and kept at
 * every corner
-.param q_bright=7.26f
+.param q_bright=4.12f

@@ -158,8 +158,8 @@ def figure_settle(folder):
     return {"err_mv": err * 1e3, "step_v": step, "drift_mv_per_us": drift * 1e3}
 
 
-def figure_wake(folder, name="wake", read=2, clamp_level=True):
-    names = ["i_col", "en_i", "shs_i"] + (["vcl", "shr_i"] if clamp_level else [])
+def figure_wake(folder, name="wake", read=2, clamp_level=True, later_read=None):
+    names = ["i_col", "en_i", "shs_i"] + (["vcl", "shr_i"] if clamp_level or later_read else [])
     t, c = load(folder / f"{name}.txt", names)
     vddd = vddd_level()
     half = 0.5 * vddd
@@ -173,6 +173,15 @@ def figure_wake(folder, name="wake", read=2, clamp_level=True):
     if clamp_level:
         t_clamp = crossing(t, c["shr_i"], half, rising=False, after=t_en)
         figures["vcl_clamp_error_mv"] = (value_at(t, c["vcl"], t_clamp) - value_at(t, c["vcl"], t_final)) * 1e3
+
+    # the clamp level where SHR falls, against the same instant of a later read in the record
+    if later_read:
+        if later_read <= read:
+            raise MeasureError(f"read {later_read} does not follow read {read}")
+        t_clamp = crossing(t, c["shr_i"], half, rising=False, after=t_en)
+        t_later = crossing(t, c["en_i"], half, rising=True, nth=later_read)
+        t_later_clamp = crossing(t, c["shr_i"], half, rising=False, after=t_later)
+        figures["vcl_first_mv"] = abs(value_at(t, c["vcl"], t_clamp) - value_at(t, c["vcl"], t_later_clamp)) * 1e3
     return figures
 
 
@@ -300,15 +309,112 @@ def figure_psrr(folder, name, ripple, lanes, reads):
     return {**summary, **figures}
 
 
+# photo-response, in the manner of EMVA Standard 1288
+
+ELECTRON = 1.602e-19
+PHOTO_FIT = (0.05, 1.0)
+PHOTO_FOLLOW = 0.02
+SHARE_TOLERANCE = 1e-3
+
+
+def photo_response(charges, steps, bright):
+    """Conversion gain, linearity, kept charge and saturation of a sweep of signal charges.
+
+    steps are OUT's falls from a dark read, in V, for charges in C.  The line, with its offset, goes
+    through the reads from 5 to 100% of the bright charge.  Saturation is where the reads above the
+    bright one first leave that line by more than 2% of it, interpolated between two reads.
+    """
+    charges = np.asarray(charges, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if charges.ndim != 1 or charges.shape != steps.shape:
+        raise MeasureError("charges and steps must be two lists of one length")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(steps))):
+        raise MeasureError("non-finite charge or step")
+    if not (math.isfinite(bright) and bright > 0):
+        raise MeasureError(f"bright charge {bright} is not a positive number")
+    order = np.argsort(charges)
+    charges, steps = charges[order], steps[order]
+    share = charges / bright
+
+    fit = (share > PHOTO_FIT[0] - SHARE_TOLERANCE) & (share < PHOTO_FIT[1] + SHARE_TOLERANCE)
+    if np.count_nonzero(fit) < 5:
+        raise MeasureError(f"{np.count_nonzero(fit)} reads from 5 to 100% of the bright charge, "
+                           "a fit takes 5 or more")
+    at_bright = np.nonzero(np.abs(share - 1) < SHARE_TOLERANCE)[0]
+    if at_bright.size != 1:
+        raise MeasureError(f"{at_bright.size} reads of the bright charge, one needed")
+    bright_read = int(at_bright[0])
+    if bright_read == charges.size - 1:
+        raise MeasureError("no read above the bright charge")
+
+    slope, offset = np.polyfit(charges[fit], steps[fit], 1)
+    if slope <= 0:
+        raise MeasureError("OUT does not fall as the charge grows")
+    line = offset + slope * charges
+    if steps[bright_read] <= 0 or line[bright_read] <= 0:
+        raise MeasureError("the bright read has no step")
+    linearity = float(np.max(np.abs(steps[fit] - line[fit]))) / steps[bright_read] * 100
+
+    # saturation
+    above = range(bright_read, charges.size)
+    deviation = {k: abs(steps[k] - line[k]) / line[k] for k in above}
+    if deviation[bright_read] > PHOTO_FOLLOW:
+        raise MeasureError("the bright read is off the line by more than 2%, so OUT saturates below it")
+    saturation, found = charges[-1], False
+    for k in above[1:]:
+        if deviation[k] > PHOTO_FOLLOW:
+            d0, d1 = deviation[k - 1], deviation[k]
+            saturation = charges[k - 1] + (PHOTO_FOLLOW - d0) * (charges[k] - charges[k - 1]) / (d1 - d0)
+            found = True
+            break
+
+    return {"cg_uv_per_e": slope * ELECTRON * 1e6, "lin_pct": linearity,
+            "kept_e": -offset / slope / ELECTRON, "sat_ke": saturation / ELECTRON / 1e3,
+            "sat_found": float(found)}
+
+
+def rising_edges(t, y, level):
+    above = y >= level
+    return [crossing(t, y, level, rising=True, after=t[k]) for k in np.nonzero(~above[:-1] & above[1:])[0]]
+
+
+def figure_photo(folder):
+    """Photo-response of a record of reads, each charge read twice and the first read dark.
+
+    A read's charge is the photocurrent integrated from the previous read's valid cycle to its own.
+    A read counts only when the read before it carried the same charge, so that every point has the
+    same history, and its step is OUT against the first such dark read.  sat_found is 0 where every
+    read follows the line, and sat_ke is then the largest charge read.
+    """
+    t, c = load(folder / "photo.txt", ["out", "valid", "i_pd", "q_bright"])
+    vddd = vddd_level()
+    bright = float(c["q_bright"][0])
+    if np.any(c["q_bright"] != bright):
+        raise MeasureError("the bright charge changes within the record")
+    starts = rising_edges(t, c["valid"], 0.5 * vddd)
+    outs = read_outputs(t, c, vddd, len(starts))
+    bounds = [float(t[0])] + starts
+    charges = [mean(t, c["i_pd"], t0, t1) * (t1 - t0) for t0, t1 in zip(bounds, bounds[1:])]
+
+    settled = [k for k in range(1, len(charges))
+               if abs(charges[k] - charges[k - 1]) <= SHARE_TOLERANCE * bright]
+    dark = [k for k in settled if abs(charges[k]) <= SHARE_TOLERANCE * bright]
+    if not dark:
+        raise MeasureError("no dark read after a dark read")
+    lit = [k for k in settled if k not in dark]
+    return photo_response([charges[k] for k in lit], [outs[dark[0]] - outs[k] for k in lit], bright)
+
+
 FIGURES = {
     "settle": figure_settle,
     "wake": figure_wake,
-    "wake_leaked": lambda folder: figure_wake(folder, "wake_leaked", 1, clamp_level=False),
+    "wake_leaked": lambda folder: figure_wake(folder, "wake_leaked", 1, clamp_level=False, later_read=2),
     "power": figure_power,
     "pd": figure_pd,
     "read": figure_read,
     "testgain": figure_testgain,
     "startup": figure_startup,
+    "photo": figure_photo,
     "psrr": lambda folder: figure_psrr(folder, "psrr", 10e-3,
                                        {"a1m": 1e6, "a100k": 1e5, "d1m": 1e6, "d100k": 1e5,
                                         "p1m": 1e6, "p100k": 1e5}, 4),

@@ -249,7 +249,11 @@ otherwise.
      - A read of a tenth of the bright charge moved the column by 0 mV at tt, because the bench
        photodiode rested above FD's reset level and kept about 1 fC.
      - No low-light response on the bench, and no row saw it
-     - PHOTO_G3
+     - The bench photodiode is a 0.8 fF node that a replica of TX empties to a level 0.13 V or
+       more above TX's barrier, and ``q_bright`` is 4.12 fC for a 0.7 V column step at tt.  A
+       tenth of the bright charge now moves the column in proportion, and the charge kept back
+       is 1,080 to 1,340 electrons.  ``photo_linearity`` is met at four corners and missed at
+       ff_cold (1.015 %, limit 1 %), where FD's own conversion bends, and is pending.
      - ``photo`` at every corner, row ``photo_linearity``
    * - G4
      - ``wake_leaked`` takes 378 ns at ss_cold against 500 ns, and 477 ns at one corner beyond
@@ -262,7 +266,11 @@ otherwise.
      - A plain junction reset to the transfer gate's barrier either keeps charge back or spills
        dark charge that varies with the barrier's mismatch (about 6 mV at OUT for one sigma).
      - ``offset``, ``supply_rejection``, ``photo_linearity``
-     - PHOTO_H1
+     - The empty level sits 0.127 to 0.202 V above the barrier over 30 samples at tt and 0.14 to
+       0.22 V at the five corners, and PD only fell during every dark read's transfer, so no dark
+       charge spills.  The junction is 0.23 fF, the node 0.8 fF with the gates' junctions, and
+       the charge kept back is 4 to 5 % of the bright charge, not 1 %, because the margin must
+       cover the transfer gate's mismatch (sigma 19 mV).
      - ``photo`` at every corner, ``offset`` over 30 samples
    * - H2
      - A level referred to VSS and fed from VBP moves 0.03 to 0.05 V/V with VDDA, and a stack of

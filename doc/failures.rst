@@ -281,3 +281,23 @@ Double-sampling weight applied at the analysis points
     Weighting the column's spectrum by 4 sin^2(pi f dt) at 40 points a decade aliases above
     1 MHz, where the weight swings faster than the grid.  Fix: the weight is averaged over each
     point's frequency bin; a run on a dense grid agreed within 0.02 %.
+
+Bench photodiode that kept small charges
+    The bench photodiode (about 7 fF, reset to VDDA less 0.6 V) rested above FD's reset level,
+    so about 1 fC filled it before any charge crossed the transfer gate, and a tenth of the
+    bright charge moved the column by 0 mV at tt.  Fix: a 0.23 fF junction emptied by a native
+    shutter to a level that a replica of TX sets 0.13 V or more above TX's barrier, and a
+    ``photo`` bench over 1 to 300 % of the bright charge.  The first version held that level on a
+    10 pF reservoir, which sat up to 0.2 V low where the operating point failed (ss_cold and
+    ff_cold), so the junction spilled up to 24 mV into FD; a buffer after the replica mends it.
+    With single ascending reads the soft reset left FD 75 mV apart from read to read, so every
+    charge is read twice and the second read is measured, as under steady light.
+
+Photo-response linearity at ff_cold
+    ``photo_linearity`` reads 1.015 % at ff_cold against 1 % (0.41 to 0.66 % at the other
+    corners).  FD's own conversion is convex there (1.13 % at FD): TX's fall kicks FD by
+    -151 mV at 30 % and -243 mV at 100 % of the bright charge, and FD keeps falling after TX
+    falls, by 14 mV dark and 47 mV at 100 %, while the column slews.  Moving the injection window
+    or the photodiode's margin did not help in pixel-only sweeps.  Not mended: the remedy is in
+    the pixel (TX's overlap on FD or FD's capacitance), and the row stands in
+    ``signoff/pending``.

@@ -183,9 +183,11 @@ def test_power_takes_the_second_read(tmp_path, monkeypatch):
     assert measure.figure_power(tmp_path)["i_active_ua"] == pytest.approx(12.0, rel=2e-3)
 
 
-def wake_record(path, reads, tau, vddd=1.8):
+def wake_record(path, reads, tau, vddd=1.8, clamp=None):
     """Reads whose column current rises as 1 - exp(-t / tau) after en, SHS falling 3.4 us later,
-    and a clamp level 2 mV above its final value where SHR falls at 1.8 us."""
+    and a clamp level (2.272 V unless given per read) 2 mV above its final value where SHR falls
+    at 1.8 us."""
+    clamp = clamp or [2.272] * reads
     t = np.linspace(0, 20e-6, 200001)
     en = np.zeros_like(t)
     shr = np.zeros_like(t)
@@ -199,7 +201,7 @@ def wake_record(path, reads, tau, vddd=1.8):
         shr[(t >= start) & (t < start + 1.8e-6)] = vddd
         shs[(t >= start) & (t < start + 3.4e-6)] = vddd
         current[inside] = 5e-6 * (1 - np.exp(-(t[inside] - start) / tau[n]))
-        vcl[(t >= start) & (t < start + 2.0e-6)] = 2.272
+        vcl[(t >= start) & (t < start + 2.0e-6)] = clamp[n]
     write(path, ["time", "i_col", "en_i", "shr_i", "shs_i", "vcl"], [t, current, en, shr, shs, vcl])
 
 
@@ -213,9 +215,34 @@ def test_wake_of_known_exponential_takes_the_second_read(tmp_path, monkeypatch):
 
 def test_wake_leaked_takes_the_first_read(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    wake_record(tmp_path / "wake_leaked.txt", 1, [100e-9])
+    wake_record(tmp_path / "wake_leaked.txt", 2, [100e-9, 60e-9])
     figures = measure.FIGURES["wake_leaked"](tmp_path)
     assert figures["t_ns"] == pytest.approx(100 * math.log(100), rel=2e-3)
+
+
+@pytest.mark.parametrize("clamp", [[2.2723, 2.2720, 2.2710], [2.2720, 2.2723, 2.2740]])
+def test_wake_leaked_clamp_level_against_the_second_read(tmp_path, monkeypatch, clamp):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    wake_record(tmp_path / "wake_leaked.txt", 3, [100e-9, 60e-9, 60e-9], clamp=clamp)
+    figures = measure.FIGURES["wake_leaked"](tmp_path)
+    assert figures["vcl_first_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_wake_leaked_without_a_later_read_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    wake_record(tmp_path / "wake_leaked.txt", 1, [100e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.FIGURES["wake_leaked"](tmp_path)
+
+
+def test_wake_leaked_without_the_clamp_level_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    t = np.linspace(0, 10e-6, 1001)
+    edges = np.where(((t > 1e-6) & (t < 4e-6)) | ((t > 6e-6) & (t < 9e-6)), 1.8, 0.0)
+    write(tmp_path / "wake_leaked.txt", ["time", "i_col", "en_i", "shr_i", "shs_i"],
+          [t, 5e-6 * edges / 1.8, edges, edges, edges])
+    with pytest.raises(measure.MeasureError):
+        measure.FIGURES["wake_leaked"](tmp_path)
 
 
 def test_offset_against_a_fixed_clamp_level_after_the_first_read(tmp_path, monkeypatch):
@@ -373,3 +400,113 @@ def test_psrr_fails_on_a_missing_lane(tmp_path, monkeypatch):
     psrr_record(tmp_path / "psrr.txt", 1e6, 0.5e-3, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a100k": 1e5}, 4)
+
+
+# photo-response
+
+PHOTO_SHARES = [0.01, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0]
+PHOTO_BRIGHT = 6e-15
+PHOTO_GAIN = 1e14
+PHOTO_KEPT = 0.1e-15
+# +1, -2, +1 at 20, 30 and 40% leaves the fitted line where it was
+PHOTO_BUMP = {0.2: 2e-3, 0.3: -4e-3, 0.4: 2e-3}
+# 1% off the line at 140% and 3% at 160%, so the 2% point is at 150%
+PHOTO_BEND = {1.2: 0.005, 1.4: 0.01, 1.6: 0.03, 1.8: 0.08, 2.0: 0.15}
+
+
+def photo_steps(shares, bend=True):
+    steps = []
+    for share in shares:
+        step = max(PHOTO_GAIN * (share * PHOTO_BRIGHT - PHOTO_KEPT), 0.0) + PHOTO_BUMP.get(share, 0.0)
+        steps.append(step * (1 - PHOTO_BEND.get(share, 0.0)) if bend else step)
+    return steps
+
+
+def check_photo_figures(figures):
+    assert figures["cg_uv_per_e"] == pytest.approx(16.02, rel=1e-9)
+    assert figures["lin_pct"] == pytest.approx(0.4 / 0.59, rel=1e-6)
+    assert figures["kept_e"] == pytest.approx(0.1e-15 / 1.602e-19, rel=1e-6)
+    assert figures["sat_ke"] == pytest.approx(1.5 * 6e-15 / 1.602e-19 / 1e3, rel=1e-9)
+    assert figures["sat_found"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1, 7])
+def test_photo_response_of_a_known_line(order):
+    shares = PHOTO_SHARES[::order] if order in (1, -1) else PHOTO_SHARES[order:] + PHOTO_SHARES[:order]
+    charges = [share * PHOTO_BRIGHT for share in shares]
+    check_photo_figures(measure.photo_response(charges, photo_steps(shares), PHOTO_BRIGHT))
+
+
+def test_photo_saturation_beyond_the_sweep_gives_the_largest_charge():
+    charges = [share * PHOTO_BRIGHT for share in PHOTO_SHARES]
+    figures = measure.photo_response(charges, photo_steps(PHOTO_SHARES, bend=False), PHOTO_BRIGHT)
+    assert figures["sat_found"] == 0
+    assert figures["sat_ke"] == pytest.approx(2 * 6e-15 / 1.602e-19 / 1e3, rel=1e-9)
+
+
+def test_photo_fails_when_out_rises_with_charge():
+    charges = [share * PHOTO_BRIGHT for share in PHOTO_SHARES]
+    with pytest.raises(measure.MeasureError):
+        measure.photo_response(charges, [-step for step in photo_steps(PHOTO_SHARES)], PHOTO_BRIGHT)
+
+
+@pytest.mark.parametrize("shares", [[0.01, 0.05, 0.3, 0.6, 1.0, 2.0], [0.05, 0.2, 0.4, 0.6, 0.8, 0.9, 2.0],
+                                    [0.05, 0.2, 0.4, 0.6, 0.8, 1.0]])
+def test_photo_fails_on_too_few_points_or_no_bright_read(shares):
+    charges = [share * PHOTO_BRIGHT for share in shares]
+    with pytest.raises(measure.MeasureError):
+        measure.photo_response(charges, photo_steps(shares), PHOTO_BRIGHT)
+
+
+def photo_record(path, shares, names=("out", "valid", "i_pd", "q_bright"), vddd=1.8):
+    """Reads 4 us apart: two dark ones, then each share of the bright charge twice.
+
+    The first read and the first of each pair are 50 mV off, as a lag would leave them, so a
+    figure that takes them is wrong.
+    """
+    charges = [0.0, 0.0] + [share for share in shares for _ in range(2)]
+    outs = [2.35, 2.3] + [2.3 - step + lag for step in photo_steps(shares) for lag in (0.05, 0.0)]
+    t = np.arange(0, 4e-6 * (len(charges) + 1), 1e-9)
+    valid = np.zeros_like(t)
+    out = np.full_like(t, outs[0])
+    times, currents = [0.0], [0.0]
+    for n, (share, level) in enumerate(zip(charges, outs)):
+        start = (n + 1) * 4e-6
+        valid[(t >= start) & (t < start + 200e-9)] = vddd
+        out[t >= start - 1e-6] = level
+        pulse = start - 1.6e-6
+        height = share * PHOTO_BRIGHT / 300e-9
+        times += [pulse, pulse + 2e-9, pulse + 300e-9, pulse + 302e-9]
+        currents += [0.0, height, height, 0.0]
+    columns = {"out": out, "valid": valid, "i_pd": np.interp(t, times, currents),
+               "q_bright": np.full_like(t, PHOTO_BRIGHT)}
+    write(path / "photo.txt", ["time", *names], [t] + [columns[name] for name in names])
+
+
+def test_photo_figures_from_a_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    photo_record(tmp_path, PHOTO_SHARES)
+    check_photo_figures(measure.figure_photo(tmp_path))
+
+
+def test_photo_record_without_a_dark_read_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    photo_record(tmp_path, PHOTO_SHARES)
+    text = (tmp_path / "photo.txt").read_text()
+    lines = text.splitlines()
+    names = lines[0].split()
+    rows = []
+    for line in lines[1:]:
+        row = line.split()
+        row[names.index("i_pd")] = f"{float(row[names.index('i_pd')]) + 1e-10:.12e}"
+        rows.append(" ".join(row))
+    (tmp_path / "photo.txt").write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.figure_photo(tmp_path)
+
+
+def test_photo_record_without_photocurrent_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    photo_record(tmp_path, PHOTO_SHARES, names=("out", "valid", "q_bright"))
+    with pytest.raises(measure.MeasureError):
+        measure.figure_photo(tmp_path)
