@@ -42,6 +42,8 @@ plots: setup rtl layout
 	$(PYTHON) doc/plot.py sink build/signoff/column.sim.sink_sweep/spec/sink_sweep doc/plots/sink_sweep.png
 	signoff sim $(CONFIG) psrr psrr_lf
 	$(PYTHON) doc/plot.py psrr build/signoff/column.sim.psrr+psrr_lf/spec doc/plots/psrr.png
+	signoff sim $(CONFIG) photo
+	$(PYTHON) doc/plot.py photo build/signoff/column.sim.photo/spec/photo doc/plots/photo.png
 
 # each block's shortest bench at the crossings beyond the five corners, outside CI
 crossings: setup rtl layout

@@ -378,8 +378,8 @@ def rising_edges(t, y, level):
     return [crossing(t, y, level, rising=True, after=t[k]) for k in np.nonzero(~above[:-1] & above[1:])[0]]
 
 
-def figure_photo(folder):
-    """Photo-response of a record of reads, each charge read twice and the first read dark.
+def photo_points(folder):
+    """Charges and OUT's steps of a record of reads, each charge read twice and the first read dark.
 
     A read's charge is the photocurrent integrated from the previous read's valid cycle to its own.
     A read counts only when the read before it carried the same charge, so that every point has the
@@ -402,7 +402,11 @@ def figure_photo(folder):
     if not dark:
         raise MeasureError("no dark read after a dark read")
     lit = [k for k in settled if k not in dark]
-    return photo_response([charges[k] for k in lit], [outs[dark[0]] - outs[k] for k in lit], bright)
+    return [charges[k] for k in lit], [outs[dark[0]] - outs[k] for k in lit], bright
+
+
+def figure_photo(folder):
+    return photo_response(*photo_points(folder))
 
 
 FIGURES = {

@@ -3,9 +3,14 @@ Crossings
 
 Beyond the five corners, each block's shortest bench was run once at the crossings that the
 specification's ranges allow, by ``make crossings`` (configuration ``benches/crossings.toml``),
-outside CI, on the design of the landing that drew the buffer.  The benches simulate the extracted
-core and buffer with the other blocks from their schematics (``buf_loop`` the extracted buffer
-alone), and every figure met its row.
+outside CI, on the design of the landing that moved the pixels to VDDPIX and changed the bench
+photodiode.  The benches simulate the extracted core and buffer with the other blocks from their
+schematics (``buf_loop`` and ``buf_range`` the extracted buffer alone, ``pixel_paths`` the pixel
+and bias from their schematics).  Every row held, and SEL's gate path stayed under the
+project's 0.01 V/V.  The command exits with an error
+because signoff also holds the read to ``read_typical`` (0.5 V), a row of the typical corner
+alone, which the slow crossings miss (0.466 V at x_ss_cold_high_supply and 0.495 V at
+x_ff_cold_slow_passives); ``read_corners`` (0.45 V) holds at all four.
 
 .. list-table::
    :header-rows: 1
@@ -45,25 +50,35 @@ alone), and every figure met its row.
      - 66.4
      - 67.0
    * - ``buf_loop`` (phase margin, deg)
-     - 75.3
-     - 77.0
-     - 76.5
-     - 75.8
+     - 72.5
+     - 74.0
+     - 73.8
+     - 72.7
    * - ``read`` (swing, V)
-     - 0.525
-     - 0.688
-     - 0.592
-     - 0.579
+     - 0.466
+     - 0.661
+     - 0.613
+     - 0.495
    * - ``settle`` (error, mV)
-     - 0.007
-     - 0.169
-     - 0.173
+     - 0.008
+     - 0.170
+     - 0.176
      - 0.007
    * - ``startup`` (worst error, %)
-     - 5e-6
      - 8e-6
-     - 9e-6
-     - 5e-5
+     - 1.2e-5
+     - 1.1e-5
+     - 5.6e-5
+   * - ``pixel_paths`` (SEL's gate to the column, V/V)
+     - 0.0045
+     - 0.0059
+     - 0.0055
+     - 0.0045
+   * - ``buf_range`` (buffer input range, V)
+     - 0.747 to 3.399
+     - 0.583 to 2.789
+     - 0.611 to 2.781
+     - 0.713 to 3.403
 
 The shifter alone was also run at these crossings during its sizing, outside the project's
 benches, for its delay, the overlap of OUT and OUTB, and start-up in both supply orders.

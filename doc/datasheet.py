@@ -43,7 +43,6 @@ RIPPLE = [("VDDA", "10 kHz", "psrr_lf", "a10k_vv"), ("VDDA", "100 kHz", "psrr", 
           ("VDDD", "100 kHz", "psrr", "d100k_vv"), ("VDDD", "1 MHz", "psrr", "d1m_vv"),
           ("VDDPIX", "10 kHz", "psrr_lf", "p10k_vv"), ("VDDPIX", "100 kHz", "psrr", "p100k_vv"),
           ("VDDPIX", "1 MHz", "psrr", "p1m_vv")]
-ELECTRON = 1.602e-19
 
 
 PENDING = ROOT / "signoff" / "pending"
@@ -95,6 +94,24 @@ def printed(path):
     return figures
 
 
+def echoed(path, names):
+    """Figures that a deck echoed into its ngspice log, each of which must be there once."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in names:
+            if name in found:
+                raise SystemExit(f"{path}: {name} printed twice")
+            found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SystemExit(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 def offset100(log_path):
     """The sigma of the 100-sample offset run, or the reason there is none."""
     path = Path(log_path)
@@ -130,7 +147,7 @@ def ripple_section(folder):
 def photo_section(folder):
     """Photo-response in electrons at OUT, as EMVA Standard 1288 defines its figures."""
     lines = ["photo-response", "-" * 14, "",
-             "From reads of 1 to 200% of the bright charge at each corner (``photo``) and the noise "
+             "From reads of 1 to 300% of the bright charge at each corner (``photo``) and the noise "
              "estimate of the read path (``noise``, schematic, .noise plus sampled kT/C).  The conversion "
              "gain is the slope of the best straight line through the reads of 5 to 100% of the bright "
              "charge, and the read noise in electrons is the noise at OUT over that gain.  The dynamic "
@@ -138,10 +155,10 @@ def photo_section(folder):
     body = []
     for corner in CORNERS:
         photo = printed(folder / "column" / "spec" / "photo" / corner / "post.log")
-        noise = printed(folder / "column" / "spec" / "noise" / corner / "run.log")
+        noise = echoed(folder / "column" / "spec" / "noise" / corner / "run.log", ["vn_uv"])
         noise_e = noise["vn_uv"] / photo["cg_uv_per_e"]
         dynamic_range = 20 * math.log10(photo["sat_ke"] * 1e3 / noise_e)
-        body.append([corner, f"{photo['cg_uv_per_e']:.3g}", f"{photo['lin_pct']:.3g}", f"{photo['kept_e']:.3g}",
+        body.append([corner, f"{photo['cg_uv_per_e']:.3g}", f"{photo['lin_pct']:.3g}", f"{photo['kept_e']:.0f}",
                      f"{photo['sat_ke']:.3g}", f"{noise['vn_uv']:.3g}", f"{noise_e:.3g}", f"{dynamic_range:.1f}"])
     header = ["Corner", "Conversion gain (uV/e-)", "Linearity error (%)", "Charge kept (e-)",
               "Saturation (ke-)", "Read noise (uV)", "Read noise (e-)", "Dynamic range (dB)"]
@@ -186,6 +203,7 @@ def curves_section():
     for name, caption in (("sink_sweep", "sink current against column voltage at every corner"),
                           ("read_tt", "dark, bright and dark row reads at tt"),
                           ("psrr", "supply rejection against ripple frequency at every corner"),
+                          ("photo", "photo-response and its deviation from the fitted line at every corner"),
                           ("core_layout", "the drawn core"), ("buf_layout", "the drawn buffer")):
         lines += [f".. figure:: plots/{name}.png", "", f"   {caption[0].upper()}{caption[1:]}.", ""]
     return lines

@@ -299,8 +299,8 @@ otherwise.
    * - H5
      - A filter on IBN that halves its noise would add about 180 ns to wake-up.
      - ``wakeup``
-     - No remedy that costs wake-up time.  The honest estimate is 300 to 352 uV against the
-       plan's 320 uV budget, with the buffer at 149 to 180 uV (budget 120 uV) and VCL at 52 to
-       70 uV (budget 50 uV).  Holding IBN from clamp to sample would take the total to 237 to
+     - No remedy that costs wake-up time.  The estimate of the real read path is 300 to 352 uV
+       against a noise budget of about 320 uV, with the buffer at 149 to 180 uV (120 uV budgeted)
+       and VCL at 52 to 70 uV (50 uV budgeted).  Holding IBN from clamp to sample would take the total to 237 to
        280 uV (``noise`` prints it as ``vn_held_uv``).
      - ``noise`` at every corner

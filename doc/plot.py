@@ -1,5 +1,7 @@
-"""Datasheet plots from signoff runs: the row read at tt, the sink sweep and the supply rejection."""
+"""Datasheet plots from signoff runs: the row read at tt, the sink sweep, the supply rejection and the
+photo-response."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 from datasheet import printed  # noqa: E402
+from measure import ELECTRON  # noqa: E402
 
 
 def plot_read(folder, target):
@@ -71,7 +74,31 @@ def plot_psrr(folder, target):
     figure.savefig(target)
 
 
+def plot_photo(folder, target):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=90)
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"):
+        # the reads are found on the valid line, at half the corner's vddd
+        os.environ["SIGNOFF_VDDD"] = {"tt": "1.8", "ss": "1.62", "ff": "1.98"}[corner[:2]]
+        charges, steps, bright = measure.photo_points(Path(folder) / corner)
+        electrons = [q / ELECTRON / 1e3 for q in charges]
+        figures = measure.photo_response(charges, steps, bright)
+        slope = figures["cg_uv_per_e"] * 1e-6 / ELECTRON
+        offset = -slope * figures["kept_e"] * ELECTRON
+        bright_step = offset + slope * bright
+        axes[0].plot(electrons, steps, "o-", ms=3, label=corner)
+        axes[1].plot(electrons, [(v - offset - slope * q) / bright_step * 100 for q, v in zip(charges, steps)],
+                     "o-", ms=3, label=corner)
+    axes[0].set_ylabel("OUT step from dark (V)")
+    axes[1].set_ylabel("deviation from line (%)")
+    axes[1].set_ylim(-3, 3)
+    axes[1].set_xlabel("signal charge (thousands of electrons)")
+    axes[0].set_title("photo-response, extracted core and buffer")
+    axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
     kind, folder, target = sys.argv[1:4]
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    {"read": plot_read, "sink": plot_sink, "psrr": plot_psrr}[kind](folder, target)
+    {"read": plot_read, "sink": plot_sink, "psrr": plot_psrr, "photo": plot_photo}[kind](folder, target)

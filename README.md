@@ -7,12 +7,13 @@ replica of that device makes and that tracks its saturation voltage.  The sink t
 holds its current (5.3 uA at tt) within 1% down to a 0.4 V column line (the optimal-swing
 regulated cascode of "Composite transistors", section 2.6.3).  Between row reads every branch
 is cut, and a kick capacitor on each bias gate brings it back at wake.  A test pixel, reset from a tester voltage
-(VTEST), is read through the same path in test mode.  The core (sink, boost amplifier, CDS
+(VTEST), is read through the same path in test mode.  Both pixels take their drains from a pixel
+supply of their own, VDDPIX.  The core (sink, boost amplifier, CDS
 capacitors and switches) and the output buffer are drawn, and every whole-column bench
 simulates their extraction.
 
-The analog blocks use the 5 V devices on VDDA (3.0 to 3.6 V), and the sequencer and the
-shifters' inputs run on VDDD (1.62 to 1.98 V), over 0 to 85 C.  The bench supplies a 5 MHz clock
+The analog blocks use the 5 V devices on VDDA (3.0 to 3.6 V), the pixels' drains VDDPIX (3.0 to
+3.6 V), and the sequencer and the shifters' inputs run on VDDD (1.62 to 1.98 V), over 0 to 85 C.  The bench supplies a 5 MHz clock
 and a 1 uA reference current, and the column line carries 2 pF.
 
 ## Block diagram
@@ -35,59 +36,95 @@ and a 1 uA reference current, and the column line carries 2 pF.
 
 ## Results
 
-The figures below come from the clean-clone CI run of this landing (`.ci/run`, which calls
-`make test`), in which `signoff run` ends in SIGNOFF PASS for `signoff/core.toml` and
-`signoff/buf.toml`, and in SIGNOFF OPEN for `signoff/column.toml`, whose only failures are the
-two supply rejection rows of `signoff/pending` (wall time 1428 s).  The worst corner is given; `doc/datasheet.rst`
-has every corner.  Every whole-column bench simulates the extracted core (sink, boost amplifier,
-CDS capacitors and switches) and the extracted buffer, with the pixel, test pixel, bias and
-shifters from their schematics; signoff's row lines call these "on the schematic", and its notes
-list the blocks that are not extracted.
+The figures below come from a clean-clone run of `.ci/run` on this landing's design (it calls
+`make test`, wall time 1292 s against a 30-minute aim), in which `signoff run` ends in SIGNOFF PASS
+for `signoff/core.toml` and `signoff/buf.toml`, and in SIGNOFF OPEN for `signoff/column.toml`,
+whose only failures are the rows of `signoff/pending`.  The worst corner is given;
+`doc/datasheet.rst` has every corner.  Every whole-column bench simulates the extracted core
+(sink, boost amplifier, CDS capacitors and switches) and the extracted buffer, with the pixel,
+test pixel, bias and shifters from their schematics; signoff's row lines call these "on the
+schematic", and its notes list the blocks that are not extracted.
 
 | row | limit | figure | where | source | run (bench) |
 |---|---|---|---|---|---|
 | current flatness, 0.4 to 1.5 V | 1 % max | 0.0021 % | ss_hot | extracted core and buffer | `sink_sweep` |
 | core current flatness, core alone | 1 % max | 0.0021 % | ss_hot | extracted core, bias schematic | `core_sweep` (`signoff/core.toml`) |
 | settling, 1 us after TX falls | 0.5 mV max | 0.18 mV | ff_hot | extracted core and buffer | `settle` |
-| wake-up after 100 us of power-down | 500 ns max | 311 ns | ss_cold | extracted core and buffer | `wake` |
-| wake-up after a long power-down (own row) | 500 ns max | 378 ns | ss_cold | extracted core and buffer | `wake_leaked` |
-| active current, VDDA + VDDD + IREF | 20 uA max | 13.2 uA | tt | extracted core and buffer | `power` |
-| power-down current, 85 C, 3.6 V | 50 nA max | 7.5 nA | ff_hot | extracted core and buffer | `pd` |
-| test-path gain against pixel path | 2 % max | 0.13 % | ss_hot | extracted core and buffer | `testgain` |
-| offset at OUT, sigma of 30 samples | 3 mV max | 2.10 mV | tt | extracted core and buffer | `offset` |
-| read swing for a 0.7 V column step | 0.5 V min | 0.555 V | tt | extracted core and buffer | `read` |
-| read swing, same charge | 0.45 V min | 0.493 V | ss_hot | extracted core and buffer | `read` |
+| wake-up after 100 us of power-down | 500 ns max | 313 ns | ss_cold | extracted core and buffer | `wake` |
+| wake-up after a long power-down (own row) | 500 ns max | 377 ns | ss_cold | extracted core and buffer | `wake_leaked` |
+| active current, VDDA + VDDPIX + VDDD + IREF | 20 uA max | 13.3 uA | tt | extracted core and buffer | `power` |
+| power-down current, 85 C, 3.6 V, every supply | 50 nA max | 7.8 nA | ff_hot | extracted core and buffer | `pd` |
+| test-path gain against pixel path | 2 % max | 0.15 % | ss_hot | extracted core and buffer | `testgain` |
+| offset at OUT, sigma of 30 samples | 3 mV max | 2.68 mV | tt | extracted core and buffer | `offset` |
+| read swing for a 0.7 V column step | 0.5 V min | 0.556 V | tt | extracted core and buffer | `read` |
+| read swing, same charge | 0.45 V min | 0.455 V | ss_hot | extracted core and buffer | `read` |
 | boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 64.7 deg | ff_cold, 1.5 V | extracted core and buffer | `boost_loop` |
-| buffer phase margin, 1 pF | 60 deg min | 75.5 deg | ss_cold | extracted buffer | `buf_loop` |
-| buffer phase margin, drawn (`buf.limits.toml`) | 60 deg min | 75.5 deg | ss_cold | extracted buffer | `buf_loop` (`signoff/buf.toml`) |
-| first read after supply ramps | 1 % max | 4e-5 % | ff_hot | extracted core and buffer | `startup` |
-| model against the transistors, dark to a 0.4 V column | 2 mV max | 1.05 mV | ff_cold | model, extracted core and buffer | `model` |
-| read noise, estimate (stretch) | 500 uV max | 239 uV | ff_hot | schematic, .noise estimate | `noise` |
-| test-path gain, finer (stretch) | 0.5 % max | 0.13 % | ss_hot | extracted core and buffer | `testgain` |
-| supply rejection, 100 kHz and 1 MHz (own aim, pending) | 0.03 V/V max | 0.834 V/V, unmet | ss_cold | extracted core and buffer | `psrr` |
-| supply rejection, 10 kHz (own aim, pending) | 0.03 V/V max | 0.877 V/V, unmet | ff_cold | extracted core and buffer | `psrr_lf` |
+| buffer phase margin, 1 pF | 60 deg min | 72.7 deg | ff_cold | extracted buffer | `buf_loop` |
+| buffer phase margin, drawn (`buf.limits.toml`) | 60 deg min | 72.7 deg | ff_cold | extracted buffer | `buf_loop` (`signoff/buf.toml`) |
+| first read after supply ramps | 1 % max | 7e-5 % | ff_hot | extracted core and buffer | `startup` |
+| model against the transistors, dark to a 0.4 V column | 2 mV max | 0.29 mV | ff_cold | model, extracted core and buffer | `model` |
+| read noise, estimate (stretch) | 500 uV max | 352 uV | ff_hot | schematic, .noise estimate of the real read path | `noise` |
+| test-path gain, finer (stretch) | 0.5 % max | 0.15 % | ss_hot | extracted core and buffer | `testgain` |
+| SEL's gate to the column, dark level (own row) | 0.01 V/V max | 0.0059 V/V | ff_hot | pixel and bias schematics, extracted core and buffer | `pixel_paths` |
+| photo-response linearity, 5 to 100 % (own row, pending) | 1 % max | 1.015 %, unmet | ff_cold | extracted core and buffer | `photo` |
+| VDDA to VCL, DC to 1 MHz (own row, pending) | 0.003 V/V max | 0.878 V/V, unmet | ff_cold | bias schematic, extracted core and buffer | `clamp_rejection` |
+| clamp level of the first read after a long power-down (own row, pending) | 0.5 mV max | 64.3 mV, unmet | ss_cold | extracted core and buffer | `wake_leaked` |
+| supply rejection, VDDA and VDDD, 100 kHz and 1 MHz (own row, pending) | 0.03 V/V max | 0.874 V/V, unmet | tt | extracted core and buffer | `psrr` |
+| supply rejection, VDDA and VDDD, 10 kHz (own row, pending) | 0.03 V/V max | 0.887 V/V, unmet | ff_hot | extracted core and buffer | `psrr_lf` |
+| supply rejection, VDDPIX, 100 kHz and 1 MHz (stretch) | 0.1 V/V max | 0.081 V/V | ff_cold | extracted core and buffer | `psrr` |
+| supply rejection, VDDPIX, 10 kHz (stretch) | 0.1 V/V max | 0.0076 V/V | ff_hot | extracted core and buffer | `psrr_lf` |
 | sequencer bench, failed checks | 0 | 0 | | RTL and model in Icarus | `seq_tb` |
 | sequencer reset, unknown outputs | 0 | 0 | | RTL in Icarus | `seq_reset` |
 | routed sequencer, violations | 0 | 0 | | routed netlist | `seq_flow` |
 | sequencer slack, slow and fast, 5 % derate | 0 ns min | 1.46 and 0.12 ns | | routed netlist, OpenSTA | `seq_flow` |
-| core DRC (KLayout and Magic) and LVS | zero errors, match | clean, 44 devices and 19 ports match | | layout | `signoff run signoff/core.toml` |
-| buffer DRC (KLayout and Magic) and LVS | zero errors, match | clean, 16 devices and 7 ports match | | layout | `signoff run signoff/buf.toml` |
+| core DRC (KLayout and Magic) and LVS | zero errors, match | clean, match | | layout | `signoff run signoff/core.toml` |
+| buffer DRC (KLayout and Magic) and LVS | zero errors, match | clean, match | | layout | `signoff run signoff/buf.toml` |
 
-The supply rejection rows hold the figures for VDDA; VDDD's ripple moves OUT by 0.0002 V/V or
-less at every frequency and corner.  The curves are in `doc/plots/psrr.png`.
+The supply rejection rows for VDDA and VDDD hold the figures for VDDA; VDDD's ripple moves OUT
+by 0.0005 V/V or less at every frequency and corner.  The curves are in `doc/plots/psrr.png`.
 
-Outside CI, `make offset100` gives an offset sigma of 2.25 mV over 100 samples at tt (extracted
-core and buffer), and `make crossings` met every row at the four crossings of `doc/crossings.rst`,
-both on this landing's design.
+### Photo-response in electrons
+
+The photo-response follows EMVA Standard 1288: reads of 1 to 300 % of the bright charge
+(`photo`, extracted core and buffer), a straight line with offset through the reads of 5 to 100 %,
+and the read noise of the `noise` estimate (schematic) over the line's slope.
+
+| corner | conversion gain (uV/e-) | linearity error (%) | charge kept (e-) | saturation (ke-) | read noise (uV) | read noise (e-) | dynamic range (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 22.2 | 0.46 | 1,184 | 60.1 | 318 | 14.3 | 72.5 |
+| ss_cold | 18.3 | 0.41 | 1,082 | 54.3 | 299 | 16.3 | 70.4 |
+| ss_hot | 18.1 | 0.66 | 1,083 | 60.2 | 340 | 18.8 | 70.1 |
+| ff_cold | 27.4 | 1.02 | 1,339 | 59.9 | 310 | 11.3 | 74.5 |
+| ff_hot | 26.8 | 0.50 | 1,186 | 65.1 | 352 | 13.1 | 73.9 |
+
+The `noise` bench also prints the noise in electrons from its own small-signal conversion gain
+(FD's capacitance of 3.2 to 4.8 fF read by an AC probe), which is 15 to 21 % above the measured
+slope because FD shares charge with the transfer gate while it is open; the table takes the
+measured slope, as the standard does.  The noise's largest shares are the sink with its mirror
+and reference (211 to 241 uV) and the buffer (149 to 180 uV).  Holding IBN from clamp to sample,
+which would freeze the reference's and M0's noise for the CDS to cancel, would take the total to
+237 to 280 uV (`vn_held_uv`).
+
+Outside CI, `make offset100` gives an offset sigma of 2.38 mV over 100 samples at tt (extracted
+core and buffer; the samples lie 3.2 to 14.5 mV above the fixed clamp level, around the dark
+read's own offset of about 9 mV that the model takes as `out_offset`), and `make crossings` held
+every row at the four
+crossings of `doc/crossings.rst`, both on this landing's design.  `make crossings` exits with an
+error there, since signoff also holds the read to the typical corner's 0.5 V, which the slow
+crossings miss (0.466 V at the lowest); the every-corner 0.45 V holds.
 
 The sequencer serves every column of an array, so it is not in the column's current figures.
 Its flow bench prints its own figures from OpenSTA's default switching activity at 5 MHz: 14 to
 16 uA active, and 0.6 uA standby at the slow library's 100 C (0.8 nA at the fast one's -40 C).
 
-In this landing the kick lines moved onto reservoirs (finding K3) and the buffer was drawn; the
-wake-up at ss_cold went from 354 to 311 ns and the leaked wake-up from 342 to 378 ns.  The
-model's levels now run from the dark level to a 0.4 V column (finding V4).  The supply rejection, finding V3,
-stands in `signoff/pending` after three recorded attempts.
+In this landing the pixel's drains moved to VDDPIX and its select devices became native
+nfet_05v0_nvt (finding H3), the buffer's mirror was widened for a higher input range, the bench
+photodiode now empties to a margin above the transfer gate's barrier (G3, H1) with a
+photo-response bench, and the noise estimate runs on the real read path (G2).  The read swing at
+ss_hot is 0.455 V against 0.45 V with the new photodiode's bright charge.  The clamp level is
+still VDDA less a gate-source voltage: two attempts at one referred to VSS are recorded (see the
+design failures), so the clamp rejection, the first-read clamp level and the supply rejection
+rows stand in `signoff/pending`, with the photo-response linearity at ff_cold.
 
 ## Use
 
@@ -123,7 +160,7 @@ kit's models.
 | `sizing/` | gm/ID tables from the kit and the sizing scripts |
 | `layout/` | the core's gdstk script `core.py`, one script each for the sink, the boost amplifier and the CDS, the buffer's `buf.py`, and `png.py`, which draws the committed layout plots |
 | `signoff/` | the column's, the core's and the buffer's configurations, the copies of the locked limits, and the pending list |
-| `doc/` | datasheet, design review findings, design failures, crossing runs, plots |
+| `doc/` | datasheet, clamp level window, design review findings, design failures, crossing runs, plots |
 | `tests/` | tests of the measurement code, and the planted faults |
 
 ## Ports
@@ -194,9 +231,9 @@ net above them; each block is drawn by its own script from Magic's kit device ge
 flatness on its extraction (`core_sweep`).  The planted layout fault wires one M0 unit of the
 sink as an M1 unit, which LVS refuses.
 
-`layout/buf.py` draws the output buffer (52.99 x 54.05 um, 2864 um2).  Each input device is two
+`layout/buf.py` draws the output buffer (59.38 x 54.05 um, 3210 um2).  Each input device is two
 w=16 l=4 units in a row with the other's, in the order dummy A B B A dummy, and each mirror
-device is two w=2 l=8 units in the same order above them in an n-well ring, with their gates on
+device is two w=8 l=8 units in the same order above them in an n-well ring, with their gates on
 one bar.  The tail and its diode share the pair's p+ ring; the switches, the rest clamp, the kick
 inverter and its MIM sit in rings of their own below.  `signoff/buf.toml` judges DRC, LVS and the
 buffer's phase margin with its load on the extraction (`buf_loop`).
@@ -213,11 +250,13 @@ With VDDA up and VDDD still low, a shifter's latch node floats near 2 V and its 
 draws 9 to 33 uA from VDDA until VDDD arrives (shifter start-up runs at every corner, outside
 CI).  The outputs stay complementary throughout.
 
-The benches' photodiode is the kit's junction with a copy of the transfer gate that resets it,
-before and after each read, towards a bench level 0.15 V below the transfer gate's barrier at tt,
-so that a plain junction behaves like a pinned diode.  Where a mismatch sample puts the copy's
-own barrier below that level, the junction rests at the barrier instead.  The bright read's charge (7.26 fC) is set for a 0.7 V column step at tt on the
-extracted core and kept at every corner.
+The benches' photodiode stands for a pinned diode.  It is a 0.23 fF kit junction that a native
+shutter empties, before and after each read, to a level that a replica of the transfer gate
+sets 0.13 V or more above the gate's barrier at every corner and over 30 mismatch samples at tt,
+so that no dark charge spills into FD.  The charge injected while TX is open then crosses except
+for 1,080 to 1,340 electrons, which the node's 0.8 fF keeps back.  The bright read's charge
+(4.12 fC, about 25,700 electrons) is set for a 0.7 V column step at tt on the extracted core and
+kept at every corner.
 
 In the compatibility mode that signoff runs ngspice in, the operating point of the decks with the
 sequencer in the loop fails at some corners, and ngspice starts the transient from its fallback
@@ -231,10 +270,14 @@ nodes settle.  `settle` and `wake_leaked` measure their first read from the fall
 With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
 holds it, since its final value is taken 5 us after TX falls.
 
-VCL is VDDA less a gate-source voltage, so the clamp takes VDDA's ripple at its release, and a
-dark read moves with VDDA by 0.5 to 0.9 V/V from 10 kHz to 1 MHz (`psrr`, `psrr_lf`).  The
-project's supply rejection rows therefore stand in `signoff/pending`.  A clamp level that
-follows VDDA's average was tried three times and dropped (see the design failures).  In an
-array VCL should come from a reference referred to VSS; the pixel's own follower still moves the
-column by about 0.076 V/V, which the CDS passes at 100 kHz and above.  VDDD's ripple moves OUT by
-less than 0.001 V/V.
+VCL is still VDDA less a gate-source voltage, so the clamp takes VDDA's ripple at its release,
+and a dark read moves with VDDA by 0.6 to 0.9 V/V from 10 kHz to 1 MHz (`psrr`, `psrr_lf`).  The
+pixel's drains are on VDDPIX, and its select devices are native, so SEL's gate (high on VDDA
+through the read) moves the column by 0.006 V/V or less (`pixel_paths`).  Two attempts at a
+clamp level referred to VSS are recorded in the design failures: one fed by the reference current
+through devices ahead of M0, which follows the reference's magnitude and fails the offset row,
+and one built on threshold differences inside a loop, which reached 0.018 to 0.026 V/V at 1 MHz
+but settled too slowly and failed the offset row.  The clamp's own load couples VDDA into VCL at
+1 MHz, so a driver that meets 0.003 V/V must stay under about 20 kOhm there.  The supply
+rejection rows, the clamp rejection row and the first-read clamp level row stand in
+`signoff/pending`.  VDDD's ripple moves OUT by less than 0.001 V/V.
