@@ -337,6 +337,17 @@ def psrr_record(path, frequency, amplitude, phase, lanes=("a1m",), reads=4, peri
     write(path, ["time", "valid", "shr_i", "out_ref"] + [f"out_{lane}" for lane in lanes], columns)
 
 
+def scale_lane(path, lane, factor):
+    """Multiply one lane's difference from the clean lane by a factor."""
+    text = path.read_text().splitlines()
+    names = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    out, ref = names.index(f"out_{lane}"), names.index("out_ref")
+    for row in rows:
+        row[out] = f"{float(row[ref]) + factor * (float(row[out]) - float(row[ref])):.12e}"
+    path.write_text("\n".join([" ".join(names)] + [" ".join(r) for r in rows]) + "\n")
+
+
 @pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
 def test_psrr_fits_the_ripple_amplitude(tmp_path, monkeypatch, phase):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
@@ -348,12 +359,7 @@ def test_psrr_fits_the_ripple_amplitude(tmp_path, monkeypatch, phase):
 def test_psrr_worst_lane_in_both_orders(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     psrr_record(tmp_path / "psrr.txt", 1e6, 0.2e-3, 0.3, lanes=("a1m", "d1m"))
-    text = (tmp_path / "psrr.txt").read_text().splitlines()
-    names = text[0].split()
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[names.index("out_d1m")] = f"{2 * float(row[names.index('out_d1m')]) - float(row[names.index('out_ref')]):.12e}"
-    (tmp_path / "psrr.txt").write_text("\n".join([" ".join(names)] + [" ".join(r) for r in rows]) + "\n")
+    scale_lane(tmp_path / "psrr.txt", "d1m", 2)
     forward = measure.figure_psrr(tmp_path, "psrr", 10e-3, {"a1m": 1e6, "d1m": 1e6}, 4)
     backward = measure.figure_psrr(tmp_path, "psrr", 10e-3, {"d1m": 1e6, "a1m": 1e6}, 4)
     assert forward["worst_vv"] == backward["worst_vv"] == pytest.approx(0.04, rel=1e-3)
@@ -362,12 +368,7 @@ def test_psrr_worst_lane_in_both_orders(tmp_path, monkeypatch):
 def test_psrr_keeps_the_pixel_supply_apart(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     psrr_record(tmp_path / "psrr.txt", 1e6, 0.3e-3, 0.7, lanes=("a1m", "p1m"))
-    text = (tmp_path / "psrr.txt").read_text().splitlines()
-    names = text[0].split()
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[names.index("out_p1m")] = f"{3 * float(row[names.index('out_p1m')]) - 2 * float(row[names.index('out_ref')]):.12e}"
-    (tmp_path / "psrr.txt").write_text("\n".join([" ".join(names)] + [" ".join(r) for r in rows]) + "\n")
+    scale_lane(tmp_path / "psrr.txt", "p1m", 3)
     for lanes in ({"a1m": 1e6, "p1m": 1e6}, {"p1m": 1e6, "a1m": 1e6}):
         figures = measure.figure_psrr(tmp_path, "psrr", 10e-3, lanes, 4)
         assert figures["worst_vv"] == pytest.approx(0.03, rel=1e-3)
