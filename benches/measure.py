@@ -323,6 +323,7 @@ def photo_response(charges, steps, bright):
     steps are OUT's falls from a dark read, in V, for charges in C.  The line, with its offset, goes
     through the reads from 5 to 100% of the bright charge.  Saturation is where the reads above the
     bright one first leave that line by more than 2% of it, interpolated between two reads.
+    sat_found is 0 where every read follows the line, and sat_ke is then the largest charge read.
     """
     charges = np.asarray(charges, dtype=float)
     steps = np.asarray(steps, dtype=float)
@@ -383,8 +384,7 @@ def photo_points(folder):
 
     A read's charge is the photocurrent integrated from the previous read's valid cycle to its own.
     A read counts only when the read before it carried the same charge, so that every point has the
-    same history, and its step is OUT against the first such dark read.  sat_found is 0 where every
-    read follows the line, and sat_ke is then the largest charge read.
+    same history, and its step is OUT against the first such dark read.
     """
     t, c = load(folder / "photo.txt", ["out", "valid", "i_pd", "q_bright"])
     vddd = vddd_level()
