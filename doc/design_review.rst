@@ -232,8 +232,10 @@ otherwise.
      - 10 mV of supply noise is 30 times the read noise
      - The pixel's drains moved to VDDPIX.  VCL is still VDDA less a gate-source voltage: a level
        fed by the reference current through devices ahead of M0 fails the offset row, because
-       every gate-source voltage follows the reference's magnitude (design failures, "Clamp level
-       referred to VSS").  Open, in ``signoff/pending``.
+       every gate-source voltage follows the reference's magnitude, and two levels built on
+       threshold differences inside a loop missed 0.003 V/V at 1 MHz and the offset row (design
+       failures, "Clamp level referred to VSS").  Unmet after three recorded attempts, in
+       ``signoff/pending``.
      - ``clamp_rejection`` (AC on the bias), ``psrr`` and ``psrr_lf`` per supply, all unmet and
        pending
    * - G2
@@ -293,8 +295,8 @@ otherwise.
      - No row checked the clamp level of the first read after a long power-down.
      - Every OUT figure stood for back-to-back reads only
      - Row ``clamp_level_wake`` in ``wake_leaked``, which now holds a second read.  Today's
-       level misses it (65 mV at ss_cold, 6.7 mV at ff_cold); the rest clamps and kicks come with
-       the level referred to VSS.
+       level misses it (64 mV at ss_cold, 6.7 mV at ff_cold).  The third attempt at a level
+       referred to VSS met it (0.1 mV at tt and ss_cold) but failed the offset and wake-up rows.
      - ``wake_leaked`` at every corner, pending
    * - H5
      - A filter on IBN that halves its noise would add about 180 ns to wake-up.

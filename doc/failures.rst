@@ -266,9 +266,31 @@ Clamp level referred to VSS
     * The loop crosses over near 50 kHz, so VCL was still 0.9 V low when SHR fell in ``read``,
       and the offset sigma was 12.5 mV.
 
-    The level therefore stays VDDA less a gate-source voltage in this landing, and the rows that
-    it fails stand in ``signoff/pending``.  A third attempt needs 2 to 3 uA in the level's output
-    stage, which the active-current budget must make room for, and kicks on the loop's slow nodes.
+    A third attempt kept that level and loop, raised the output sink to about 1.9 uA at tt, fed
+    the NMOS step from a strong-inversion mirror of four units, and let the pusher's gate rest on
+    VSS so that the loop's slow node charges in about 0.1 us at wake.  It was simulated in the
+    same way and dropped.
+
+    * The first read after a long power-down clamped within 0.1 mV of a later read at tt and
+      ss_cold (``wake_leaked``, limit 0.5 mV), against 15 mV in the second attempt.
+    * VDDA still reached VCL by 0.027 to 0.056 V/V at 1 MHz.  An AC run of each branch's current
+      showed the PMOS pull-up injecting almost all of it (0.68 uA per volt at 1 MHz, every other
+      branch under 0.03).  The pull-up carries the sink's own current, so a larger output stage
+      raises the injection in proportion, and capacitors from its gate to VDDA, longer pull-ups
+      and 2 to 4 pF on VCL did not help.  Ripple on the control lines alone gave 0.0058 V/V.
+    * The loop's high-gain node was still climbing through every read, charged by 26 nA, so the
+      pull-up stayed at its limit and VCL sat on the sink's curve, 41 to 57 mV above the level.
+      The offset sigma was 7.1 mV over 30 samples at tt, and wake-up took 845 to 1014 ns.
+    * The active current rose to 22.1 uA at tt against the specification's 20 uA.
+
+    Three attempts are recorded, so the level stays VDDA less a gate-source voltage in this
+    landing, and the rows that it fails stand in ``signoff/pending`` with their best figures.  The
+    analysis of the three: a level from the reference current follows its magnitude, a level on
+    threshold differences needs a pull-up from VDDA inside a loop, and a PMOS pull-up that
+    carries the output current injects VDDA at 1 MHz in proportion to that current.  A pull-up
+    whose current does not come from VDDA through a gate referred elsewhere (for example a
+    cascoded pull-up, or a level shared by a row of columns from one driver) is where the next
+    design must start.
 
 Noise of switches that changes sign with the corner
     On the real read path, five fully-on nfet_g5v0d10v5 switches (xsi, xs0, xsnr, xsnn and xsnc)

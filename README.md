@@ -122,7 +122,7 @@ nfet_05v0_nvt (finding H3), the buffer's mirror was widened for a higher input r
 photodiode now empties to a margin above the transfer gate's barrier (G3, H1) with a
 photo-response bench, and the noise estimate runs on the real read path (G2).  The read swing at
 ss_hot is 0.455 V against 0.45 V with the new photodiode's bright charge.  The clamp level is
-still VDDA less a gate-source voltage: two attempts at one referred to VSS are recorded (see the
+still VDDA less a gate-source voltage: three attempts at one referred to VSS are recorded (see the
 design failures), so the clamp rejection, the first-read clamp level and the supply rejection
 rows stand in `signoff/pending`, with the photo-response linearity at ff_cold.
 
@@ -273,11 +273,12 @@ holds it, since its final value is taken 5 us after TX falls.
 VCL is still VDDA less a gate-source voltage, so the clamp takes VDDA's ripple at its release,
 and a dark read moves with VDDA by 0.6 to 0.9 V/V from 10 kHz to 1 MHz (`psrr`, `psrr_lf`).  The
 pixel's drains are on VDDPIX, and its select devices are native, so SEL's gate (high on VDDA
-through the read) moves the column by 0.006 V/V or less (`pixel_paths`).  Two attempts at a
-clamp level referred to VSS are recorded in the design failures: one fed by the reference current
-through devices ahead of M0, which follows the reference's magnitude and fails the offset row,
-and one built on threshold differences inside a loop, which reached 0.018 to 0.026 V/V at 1 MHz
-but settled too slowly and failed the offset row.  The clamp's own load couples VDDA into VCL at
-1 MHz, so a driver that meets 0.003 V/V must stay under about 20 kOhm there.  The supply
-rejection rows, the clamp rejection row and the first-read clamp level row stand in
-`signoff/pending`.  VDDD's ripple moves OUT by less than 0.001 V/V.
+through the read) moves the column by 0.006 V/V or less (`pixel_paths`).  Three attempts at a
+clamp level referred to VSS are recorded in the design failures.  A level fed by the reference
+current through devices ahead of M0 follows the reference's magnitude and fails the offset row.
+A level built on threshold differences inside a loop reached 0.018 to 0.026 V/V at 1 MHz, and
+with a larger output stage it clamped the first read after a long power-down within 0.1 mV, but
+its PMOS pull-up injects VDDA in proportion to the output current, and it failed the offset and
+wake-up rows.  The clamp's own load couples VDDA into VCL at 1 MHz as well, so a driver that meets
+0.003 V/V must stay under about 20 kOhm there.  The supply rejection rows, the clamp rejection row
+and the first-read clamp level row stand in `signoff/pending`.  VDDD's ripple moves OUT by less than 0.001 V/V.
