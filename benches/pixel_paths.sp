@@ -2,9 +2,9 @@ pixel_paths: column's response to the pixel's drain, SEL gate and TX gate at the
 
 * The pixel resets softly for the wake and reset phases of a read (1 us) and holds, as in a read.
 * The reset pulse starts low, so the operating point of the ac runs has RST off.
-* Its floating diffusion is then pinned at that level through 10 Gohm (1e16 ohm in the transient),
-* which floats it above about 5 kHz, and each path is driven alone from 10 kHz to 1 MHz with the column on
-* its own sink.
+* Its floating diffusion is then pinned at that level through 10 Gohm (1e16 ohm in the
+* transient), which floats it above about 5 kHz, and each path is driven alone from 10 kHz to
+* 1 MHz with the column on its own sink.
 vdda vdda 0 {vdd}
 vddpix vddpix 0 dc {vdd} ac 0
 ven ens 0 {vdd}

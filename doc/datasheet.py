@@ -166,7 +166,7 @@ def photo_section(folder):
 
 
 def worst_record(row, records):
-    """The record with the figure farthest toward the row's limit, and the count of values."""
+    """The record whose figure lies farthest toward the row's limit, or None without a figure."""
     valued = [record for record in records if record["value"]]
     if not valued:
         return None
