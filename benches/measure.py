@@ -158,21 +158,26 @@ def figure_settle(folder):
     return {"err_mv": err * 1e3, "step_v": step, "drift_mv_per_us": drift * 1e3}
 
 
-def figure_wake(folder, name="wake", read=2, clamp_level=True, later_read=None):
-    names = ["i_col", "en_i", "shs_i"] + (["vcl", "shr_i"] if clamp_level or later_read else [])
+def figure_wake(folder, name="wake", read=2, clamp_level=True, later_read=None, lane=""):
+    """Wake-up of a read's column current and, as asked, its clamp level.
+
+    lane is the suffix of a second column's waveforms (i_col_op and vcl_op for lane "_op").
+    """
+    current, vcl = f"i_col{lane}", f"vcl{lane}"
+    names = [current, "en_i", "shs_i"] + ([vcl, "shr_i"] if clamp_level or later_read else [])
     t, c = load(folder / f"{name}.txt", names)
     vddd = vddd_level()
     half = 0.5 * vddd
     t_en = crossing(t, c["en_i"], half, rising=True, nth=read)
     t_final = crossing(t, c["shs_i"], half, rising=False, after=t_en)
-    t_wake = time_to_stay(t, c["i_col"], t_en, t_final, 0.01)
+    t_wake = time_to_stay(t, c[current], t_en, t_final, 0.01)
 
-    figures = {"t_ns": t_wake * 1e9, "i_final_ua": value_at(t, c["i_col"], t_final) * 1e6}
+    figures = {"t_ns": t_wake * 1e9, "i_final_ua": value_at(t, c[current], t_final) * 1e6}
 
     # the clamp level where SHR falls, against its value at the end of the read
     if clamp_level:
         t_clamp = crossing(t, c["shr_i"], half, rising=False, after=t_en)
-        figures["vcl_clamp_error_mv"] = (value_at(t, c["vcl"], t_clamp) - value_at(t, c["vcl"], t_final)) * 1e3
+        figures["vcl_clamp_error_mv"] = (value_at(t, c[vcl], t_clamp) - value_at(t, c[vcl], t_final)) * 1e3
 
     # the clamp level where SHR falls, against the same instant of a later read in the record
     if later_read:
@@ -181,7 +186,19 @@ def figure_wake(folder, name="wake", read=2, clamp_level=True, later_read=None):
         t_clamp = crossing(t, c["shr_i"], half, rising=False, after=t_en)
         t_later = crossing(t, c["en_i"], half, rising=True, nth=later_read)
         t_later_clamp = crossing(t, c["shr_i"], half, rising=False, after=t_later)
-        figures["vcl_first_mv"] = abs(value_at(t, c["vcl"], t_clamp) - value_at(t, c["vcl"], t_later_clamp)) * 1e3
+        figures["vcl_first_mv"] = abs(value_at(t, c[vcl], t_clamp) - value_at(t, c[vcl], t_later_clamp)) * 1e3
+    return figures
+
+
+def figure_wake_leaked(folder):
+    """The first read of two columns, one from held gates set to their rails and one from the DC
+    operating point of a power-down; each figure is the worse of the two."""
+    held = figure_wake(folder, "wake_leaked", 1, clamp_level=False, later_read=2)
+    op = figure_wake(folder, "wake_leaked", 1, clamp_level=False, later_read=2, lane="_op")
+    figures = {"t_ns": max(held["t_ns"], op["t_ns"]),
+               "vcl_first_mv": max(held["vcl_first_mv"], op["vcl_first_mv"])}
+    for state, lane in (("held", held), ("op", op)):
+        figures.update({f"{state}_{key}": value for key, value in lane.items()})
     return figures
 
 
@@ -227,10 +244,12 @@ def figure_read(folder):
 
 
 def figure_offset(folder, clamp_level):
+    """OUT against a fixed clamp level on a record's second read, and on its first read, which
+    starts from the operating point that a power-down of unbounded length leaves."""
     t, c = load(folder / "offset.txt", ["out", "valid"])
     vddd = vddd_level()
-    (out,) = read_outputs(t, c, vddd, 1, skip=1)
-    return {"vos_mv": (out - clamp_level) * 1e3}
+    first, second = read_outputs(t, c, vddd, 2)
+    return {"vos_mv": (second - clamp_level) * 1e3, "vos_first_mv": (first - clamp_level) * 1e3}
 
 
 def gain(t, out, node, t_before, t_after):
@@ -255,9 +274,11 @@ def figure_testgain(folder):
 
 
 def figure_startup(folder):
-    errors = []
+    """The first read after the supplies ramp against the second, in each supply order: the column
+    current where SHS falls, and the dark OUT of the valid cycle."""
+    errors, outs = [], []
     for order in ("a_first", "d_first"):
-        t, c = load(folder / f"startup_{order}.txt", ["i_col", "shs_i"])
+        t, c = load(folder / f"startup_{order}.txt", ["i_col", "shs_i", "valid", "out"])
         vddd = vddd_level()
         half = 0.5 * vddd
         first = crossing(t, c["shs_i"], half, rising=False, nth=1)
@@ -265,7 +286,10 @@ def figure_startup(folder):
         i_first = value_at(t, c["i_col"], first)
         i_final = value_at(t, c["i_col"], final)
         errors.append(abs(i_first / i_final - 1) * 100)
-    return {"err_pct": worst(errors), "err_a_first_pct": errors[0], "err_d_first_pct": errors[1]}
+        out_first, out_second = read_outputs(t, c, vddd, 2)
+        outs.append((out_first - out_second) * 1e3)
+    return {"err_pct": worst(errors), "err_a_first_pct": errors[0], "err_d_first_pct": errors[1],
+            "out_first_mv": worst(outs), "out_a_first_mv": outs[0], "out_d_first_mv": outs[1]}
 
 
 def ripple_amplitude(phases, deltas):
@@ -412,7 +436,7 @@ def figure_photo(folder):
 FIGURES = {
     "settle": figure_settle,
     "wake": figure_wake,
-    "wake_leaked": lambda folder: figure_wake(folder, "wake_leaked", 1, clamp_level=False, later_read=2),
+    "wake_leaked": figure_wake_leaked,
     "power": figure_power,
     "pd": figure_pd,
     "read": figure_read,

@@ -1,4 +1,4 @@
-offset: buffered cds output of a dark read after one unmeasured read, one mismatch sample
+offset: buffered cds output of the first and the second dark read after a long power-down, one mismatch sample
 
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -6,7 +6,8 @@ offset: buffered cds output of a dark read after one unmeasured read, one mismat
 .include $ROOT/benches/sequencer.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
 
-* the first read only brings the column from the operating point, which differs between samples
+* The transient starts from the DC operating point with every control low, the state that a
+* power-down of unbounded length leaves; the first read wakes from it and the second follows it.
 .param tr0=0.6u tr1=5.4u
 
 vseq_start seq_start_s 0 pwl(0 0

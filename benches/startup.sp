@@ -1,4 +1,4 @@
-startup: first read after the supplies ramp, VDDA first in one column and VDDD first in another
+startup: column current and dark OUT of the first read after the supplies ramp, VDDA first in one column and VDDD first in another
 
 .include $ROOT/cells/column.sp
 .include $ROOT/benches/photodiode.inc
@@ -53,11 +53,13 @@ vseq_test seq_test_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save shs_i i(vcols_a) i(vcols_d)
+save shs_i valid out_a out_d i(vcols_a) i(vcols_d)
 tran 2n 12.4u uic
 let i_col = i(vcols_a)
-wrdata startup_a_first.txt i_col shs_i
+let out = v(out_a)
+wrdata startup_a_first.txt i_col shs_i valid out
 let i_col = i(vcols_d)
-wrdata startup_d_first.txt i_col shs_i
+let out = v(out_d)
+wrdata startup_d_first.txt i_col shs_i valid out
 .endc
 .end

@@ -75,7 +75,6 @@ xdma gd gl m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.80 as=5.80 pd=40.58
 xdmb gd gl m VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.80 as=5.80 pd=40.58 ps=40.58
 * replica of the pull-down, weak inversion
 xsg  gd EN gl VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the diode is opened at its drain, so gl keeps only gates and nmos junctions and leaks down, never up
 xsnl gl EN l0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switches of 1/0.5, a few mv at 0.5 ua or less, small enough to kick their gates little
 xla l0 IBN l1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -149,7 +148,11 @@ xrbc VCN rest VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 
 xrbb VB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrbq gq rest VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrbr VREF rest VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrbl gl rest VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum area, so the channel charge each one leaves on its gate is a small part of the kick
+* gl has no kick: its clamp holds it below its operating point, from where the replica's pmos diode
+* charges it quickly at wake, while a gl left to float leaks up towards gd, near vdda, and only the
+* replica's 0.25 ua sink brings it down
 * vb has no kick of its own, so its clamp takes enb and holds it while the diode switch opens at entry
 xrbp VBP EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * weak, since it takes hold before kickb rises at entry

@@ -165,6 +165,18 @@ def photo_section(folder):
     return lines + table(header, body)
 
 
+def startup_section(folder):
+    """Dark OUT of the first read after the supplies ramp, against the second read."""
+    lines = ["first read after supply ramps", "-" * 29, "",
+             "The start-up row judges the column current.  The same bench (``startup``) prints the first "
+             "dark read's OUT against the second's, in each supply order, at each corner.", ""]
+    body = []
+    for corner in CORNERS:
+        figures = printed(folder / "column" / "spec" / "startup" / corner / "post.log")
+        body.append([corner, f"{figures['out_a_first_mv']:.3g}", f"{figures['out_d_first_mv']:.3g}"])
+    return lines + table(["Corner", "VDDA first (mV)", "VDDD first (mV)"], body)
+
+
 def worst_record(row, records):
     """The record whose figure lies farthest toward the row's limit, or None without a figure."""
     valued = [record for record in records if record["value"]]
@@ -277,8 +289,8 @@ def main(folder, offset_log, target):
         lines += table(["Corner", f"Figure ({unit or 'count'})", "Source"], body)
         if row["name"] == "offset":
             lines += [offset100(offset_log), ""]
-    lines += (photo_section(folder) + ripple_section(folder) + area_section(folder) + sequencer_section(folder)
-              + curves_section())
+    lines += (photo_section(folder) + startup_section(folder) + ripple_section(folder) + area_section(folder)
+              + sequencer_section(folder) + curves_section())
     Path(target).write_text("\n".join(lines))
 
 

@@ -6,8 +6,8 @@ against it later.  Each finding below held for the plan.  S1 was found in simula
 fix, a change to the row read, was reviewed in the same way.  K1 to K3 came from the review of
 the start-up kick that fixed P1.  V1 to V6 came from a review of the landed column by
 simulation, and X1 to X3 from the review of the drawn-core plan.  G1 to G4 came from a review of
-the signed-off column by simulation, and H1 to H5 from a review of the plan beyond the
-specification.  The table gives the failing case, its
+the signed-off column by simulation, H1 to H5 from a review of the plan beyond the
+specification, and J1 from a simulation of the first read after a long power-down.  The table gives the failing case, its
 severity, the fix (or the reason for none) and the bench or test that covers it.  Bench names are
 those of ``signoff/column.toml``, and every bench runs at all five corners unless the row says
 otherwise.
@@ -108,8 +108,8 @@ otherwise.
        switches hold each kicked gate on that rail (K1), so the chain wakes in the same way
        after any length of power-down.  The case is the project's own row ``wakeup_leaked``
        (limit 500 ns, as wake-up).
-     - ``wake_leaked`` at every corner, whose bench starts from the state of a long
-       power-down; ``wake`` and ``pd``
+     - ``wake_leaked`` at every corner, whose bench starts one column with its held gates set on
+       their rails and one from the DC operating point with every control low; ``wake`` and ``pd``
    * - P2
      - The offset taken as OUT minus each sample's own VCL cancels the clamp driver's mismatch,
        so a driver sigma above about 1.7 mV takes the column-to-column spread of OUT past 3 mV
@@ -294,10 +294,9 @@ otherwise.
    * - H4
      - No row checked the clamp level of the first read after a long power-down.
      - Every OUT figure stood for back-to-back reads only
-     - Row ``clamp_level_wake`` in ``wake_leaked``, which now holds a second read.  Today's
-       level misses it (64 mV at ss_cold, 6.7 mV at ff_cold).  The third attempt at a level
-       referred to VSS met it (0.1 mV at tt and ss_cold) but failed the offset and wake-up rows.
-     - ``wake_leaked`` at every corner, pending
+     - Row ``clamp_level_wake`` in ``wake_leaked``, which holds a second read.  It is met since
+       the fix of J1.
+     - ``wake_leaked`` at every corner
    * - H5
      - A filter on IBN that halves its noise would add about 180 ns to wake-up.
      - ``wakeup``
@@ -306,3 +305,8 @@ otherwise.
        and VCL at 52 to 70 uV (50 uV budgeted).  Holding IBN from clamp to sample would take the total to 237 to
        280 uV (``noise`` prints it as ``vn_held_uv``).
      - ``noise`` at every corner
+   * - J1
+     - From the DC power-down state, gl rested near VDDA; the first read clamped 64 to 79 mV high.
+     - Fails the first read's offset
+     - A rest switch holds gl at VSS.
+     - ``offset_first_read``, ``wake_leaked`` from two states, ``startup``

@@ -323,3 +323,26 @@ Photo-response linearity at ff_cold
     or the photodiode's margin did not help in pixel-only sweeps.  Not mended: the remedy is in
     the pixel (TX's overlap on FD or FD's capacitance), and the row stands in
     ``signoff/pending``.
+
+Clamp driver gate that floated in power-down
+    The first read after a long power-down or after power-up clamped off the level of later
+    reads.  From the DC operating point with every control low, VCL at SHR's fall of the first
+    read sat 64 mV (ss_cold) and 79 mV (ff_cold) above a later read's (``wake_leaked``), the
+    first read's offset had a sigma of 4.23 mV over 30 samples at tt against 2.68 mV for the second
+    (``offset``), and after the supplies ramped the first dark OUT read 93 to 122 mV above the
+    second at tt, ss_cold and ff_cold (``startup``).  Cause: the pull-down gate gl had no rest
+    clamp and floated in power-down, and its diode switch leaked it up towards the replica's drain,
+    which rests within a threshold of VDDA; the operating point put gl at 2.90 V at ss_cold and
+    3.48 V at ff_cold against about 0.6 and 1.3 V in a read.  At wake only the replica's 0.25 uA
+    sink brought it down, which took longer than the 1.8 us to SHR's fall, so the pull-down stayed
+    off and VCL rode high on its follower.  The benches missed it because ``offset`` measured
+    only the second read, ``wake_leaked`` set gl to VSS by ``.ic``, and ``startup`` read only the
+    column current.  Fix: a minimum switch on the rest line holds gl at VSS in power-down, below
+    its operating point, from where the replica's PMOS diode charges it up at wake.  The first
+    read's clamp level is now within 0.06 mV of a later read's at tt and 0.20 mV at worst
+    (ss_hot) from either start state, the first read's offset sigma is 2.69 mV and the second's
+    2.30 mV over 30 samples at tt, and the first OUT after the supplies ramp is 0.1 to 1.6 mV from
+    the second.  Wake-up stays at 316 ns (``wake``) and 379 ns (``wake_leaked``) at ss_cold, and the
+    power-down current at 8.2 nA at ff_hot.  The first read still reads 0.4 to 4.0 mV above the
+    second over those samples (1.0 mV at nominal tt): FD's soft reset from its 0.37 V rest level
+    ends 20 mV lower than from a dark read, and FD then rises 1.4 mV more while TX is open.

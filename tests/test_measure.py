@@ -146,13 +146,18 @@ def test_read_without_vddd_fails(tmp_path, monkeypatch):
         measure.figure_read(tmp_path)
 
 
-def startup_record(path, first, final, vddd=1.8):
+def startup_record(path, first, final, vddd=1.8, outs=(2.28, 2.28)):
+    """Two reads: SHS falling at 6 and 16 us with the column current first and final there, and
+    valid at 7 and 17 us with OUT at each value of outs."""
     t = np.linspace(0, 20e-6, 20001)
     shs = np.zeros_like(t)
     shs[(t > 4e-6) & (t < 6e-6)] = vddd
     shs[(t > 14e-6) & (t < 16e-6)] = vddd
+    valid = np.zeros_like(t)
+    valid[((t > 7e-6) & (t < 7.2e-6)) | ((t > 17e-6) & (t < 17.2e-6))] = vddd
     i = np.where(t < 10e-6, first, final)
-    write(path, ["time", "i_col", "shs_i"], [t, i, shs])
+    out = np.where(t < 10e-6, outs[0], outs[1])
+    write(path, ["time", "i_col", "shs_i", "valid", "out"], [t, i, shs, valid, out])
 
 
 @pytest.mark.parametrize("orders", [(5.1e-6, 5.0e-6), (5.0e-6, 5.1e-6)])
@@ -161,6 +166,16 @@ def test_startup_picks_worst_order_in_both_orders(tmp_path, monkeypatch, orders)
     startup_record(tmp_path / "startup_a_first.txt", orders[0], 5.0e-6)
     startup_record(tmp_path / "startup_d_first.txt", orders[1], 5.0e-6)
     assert measure.figure_startup(tmp_path)["err_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("outs", [((2.38, 2.28), (2.29, 2.28)), ((2.29, 2.28), (2.38, 2.28))])
+def test_startup_first_out_against_the_second_in_both_orders(tmp_path, monkeypatch, outs):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    startup_record(tmp_path / "startup_a_first.txt", 5.0e-6, 5.0e-6, outs=outs[0])
+    startup_record(tmp_path / "startup_d_first.txt", 5.0e-6, 5.0e-6, outs=outs[1])
+    figures = measure.figure_startup(tmp_path)
+    assert figures["out_first_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["err_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def power_record(path, first, second, vddd=1.8):
@@ -183,12 +198,7 @@ def test_power_takes_the_second_read(tmp_path, monkeypatch):
     assert measure.figure_power(tmp_path)["i_active_ua"] == pytest.approx(12.0, rel=2e-3)
 
 
-def wake_record(path, reads, tau, vddd=1.8, clamp=None):
-    """Reads whose column current rises as 1 - exp(-t / tau) after en, SHS falling 3.4 us later,
-    and a clamp level (2.272 V unless given per read) 2 mV above its final value where SHR falls
-    at 1.8 us."""
-    clamp = clamp or [2.272] * reads
-    t = np.linspace(0, 20e-6, 200001)
+def wake_lane(t, reads, tau, vddd, clamp):
     en = np.zeros_like(t)
     shr = np.zeros_like(t)
     shs = np.zeros_like(t)
@@ -202,7 +212,23 @@ def wake_record(path, reads, tau, vddd=1.8, clamp=None):
         shs[(t >= start) & (t < start + 3.4e-6)] = vddd
         current[inside] = 5e-6 * (1 - np.exp(-(t[inside] - start) / tau[n]))
         vcl[(t >= start) & (t < start + 2.0e-6)] = clamp[n]
-    write(path, ["time", "i_col", "en_i", "shr_i", "shs_i", "vcl"], [t, current, en, shr, shs, vcl])
+    return en, shr, shs, current, vcl
+
+
+def wake_record(path, reads, tau, vddd=1.8, clamp=None, op=None):
+    """Reads whose column current rises as 1 - exp(-t / tau) after en, SHS falling 3.4 us later,
+    and a clamp level (2.272 V unless given per read) 2 mV above its final value where SHR falls
+    at 1.8 us.  op, a pair (tau, clamp), adds the second column of wake_leaked."""
+    clamp = clamp or [2.272] * reads
+    t = np.linspace(0, 20e-6, 200001)
+    en, shr, shs, current, vcl = wake_lane(t, reads, tau, vddd, clamp)
+    names = ["time", "i_col", "en_i", "shr_i", "shs_i", "vcl"]
+    columns = [t, current, en, shr, shs, vcl]
+    if op:
+        *_, current_op, vcl_op = wake_lane(t, reads, op[0], vddd, op[1])
+        names += ["i_col_op", "vcl_op"]
+        columns += [current_op, vcl_op]
+    write(path, names, columns)
 
 
 def test_wake_of_known_exponential_takes_the_second_read(tmp_path, monkeypatch):
@@ -213,9 +239,12 @@ def test_wake_of_known_exponential_takes_the_second_read(tmp_path, monkeypatch):
     assert figures["vcl_clamp_error_mv"] == pytest.approx(2.0, abs=1e-6)
 
 
+SAME = ([60e-9, 60e-9, 60e-9], [2.272, 2.272, 2.272])
+
+
 def test_wake_leaked_takes_the_first_read(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    wake_record(tmp_path / "wake_leaked.txt", 2, [100e-9, 60e-9])
+    wake_record(tmp_path / "wake_leaked.txt", 2, [100e-9, 60e-9], op=SAME)
     figures = measure.FIGURES["wake_leaked"](tmp_path)
     assert figures["t_ns"] == pytest.approx(100 * math.log(100), rel=2e-3)
 
@@ -223,14 +252,34 @@ def test_wake_leaked_takes_the_first_read(tmp_path, monkeypatch):
 @pytest.mark.parametrize("clamp", [[2.2723, 2.2720, 2.2710], [2.2720, 2.2723, 2.2740]])
 def test_wake_leaked_clamp_level_against_the_second_read(tmp_path, monkeypatch, clamp):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    wake_record(tmp_path / "wake_leaked.txt", 3, [100e-9, 60e-9, 60e-9], clamp=clamp)
+    wake_record(tmp_path / "wake_leaked.txt", 3, [100e-9, 60e-9, 60e-9], clamp=clamp, op=SAME)
     figures = measure.FIGURES["wake_leaked"](tmp_path)
     assert figures["vcl_first_mv"] == pytest.approx(0.3, abs=1e-6)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_wake_leaked_takes_the_worse_state_in_both_orders(tmp_path, monkeypatch, swap):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    slow = ([150e-9, 60e-9], [2.2720, 2.2720])
+    high = ([50e-9, 60e-9], [2.3500, 2.2720])
+    held, op = (high, slow) if swap else (slow, high)
+    wake_record(tmp_path / "wake_leaked.txt", 2, held[0], clamp=held[1], op=op)
+    figures = measure.FIGURES["wake_leaked"](tmp_path)
+    assert figures["t_ns"] == pytest.approx(150 * math.log(100), rel=2e-3)
+    assert figures["vcl_first_mv"] == pytest.approx(78.0, abs=1e-6)
+    assert figures["op_vcl_first_mv" if not swap else "held_vcl_first_mv"] == pytest.approx(78.0, abs=1e-6)
+
+
+def test_wake_leaked_without_the_operating_point_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    wake_record(tmp_path / "wake_leaked.txt", 2, [100e-9, 60e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.FIGURES["wake_leaked"](tmp_path)
+
+
 def test_wake_leaked_without_a_later_read_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
-    wake_record(tmp_path / "wake_leaked.txt", 1, [100e-9])
+    wake_record(tmp_path / "wake_leaked.txt", 1, [100e-9], op=([60e-9], [2.272]))
     with pytest.raises(measure.MeasureError):
         measure.FIGURES["wake_leaked"](tmp_path)
 
@@ -239,20 +288,31 @@ def test_wake_leaked_without_the_clamp_level_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     t = np.linspace(0, 10e-6, 1001)
     edges = np.where(((t > 1e-6) & (t < 4e-6)) | ((t > 6e-6) & (t < 9e-6)), 1.8, 0.0)
-    write(tmp_path / "wake_leaked.txt", ["time", "i_col", "en_i", "shr_i", "shs_i"],
-          [t, 5e-6 * edges / 1.8, edges, edges, edges])
+    write(tmp_path / "wake_leaked.txt", ["time", "i_col", "en_i", "shr_i", "shs_i", "i_col_op"],
+          [t, 5e-6 * edges / 1.8, edges, edges, edges, 5e-6 * edges / 1.8])
     with pytest.raises(measure.MeasureError):
         measure.FIGURES["wake_leaked"](tmp_path)
 
 
-def test_offset_against_a_fixed_clamp_level_after_the_first_read(tmp_path, monkeypatch):
+def test_offset_of_both_reads_against_a_fixed_clamp_level(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     t = np.linspace(0, 5e-6, 5001)
     first = (t > 2e-6) & (t < 2.2e-6)
     valid = np.where(first | ((t > 4e-6) & (t < 4.2e-6)), 1.8, 0.0)
     out = np.where(t < 3e-6, 2.4, 2.275)
     write(tmp_path / "offset.txt", ["time", "out", "valid"], [t, out, valid])
-    assert measure.figure_offset(tmp_path, 2.272)["vos_mv"] == pytest.approx(3.0, abs=1e-6)
+    figures = measure.figure_offset(tmp_path, 2.272)
+    assert figures["vos_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["vos_first_mv"] == pytest.approx(128.0, abs=1e-6)
+
+
+def test_offset_with_one_read_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    t = np.linspace(0, 5e-6, 5001)
+    valid = np.where((t > 2e-6) & (t < 2.2e-6), 1.8, 0.0)
+    write(tmp_path / "offset.txt", ["time", "out", "valid"], [t, np.full_like(t, 2.275), valid])
+    with pytest.raises(measure.MeasureError):
+        measure.figure_offset(tmp_path, 2.272)
 
 
 def record_testgain(path, g_pixel, g_test, vddd=1.8):
