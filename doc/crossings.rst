@@ -3,8 +3,8 @@ Crossings
 
 Beyond the five corners, each block's shortest bench was run once at the crossings that the
 specification's ranges allow, by ``make crossings`` (configuration ``benches/crossings.toml``),
-outside CI, on the design of the landing that moved the pixels to VDDPIX and changed the bench
-photodiode.  The benches simulate the extracted core and buffer with the other blocks from their
+outside CI, on the design of the landing that holds the clamp driver's gate at VSS in
+power-down.  The benches simulate the extracted core and buffer with the other blocks from their
 schematics (``buf_loop`` and ``buf_range`` the extracted buffer alone, ``pixel_paths`` the pixel
 and bias from their schematics).  Every row held, and SEL's gate path stayed under the
 project's 0.01 V/V.  The command exits with an error
@@ -65,10 +65,15 @@ x_ff_cold_slow_passives); ``read_corners`` (0.45 V) holds at all four.
      - 0.176
      - 0.007
    * - ``startup`` (worst error, %)
-     - 8e-6
+     - 1.4e-5
      - 1.2e-5
-     - 1.1e-5
-     - 5.6e-5
+     - 1.4e-5
+     - 5.4e-5
+   * - ``startup`` (first dark OUT against the second, worst order, mV)
+     - 0.68
+     - 1.43
+     - 2.84
+     - 0.33
    * - ``pixel_paths`` (SEL's gate to the column, V/V)
      - 0.0045
      - 0.0059

@@ -335,13 +335,13 @@ Clamp driver gate that floated in power-down
     which rests within a threshold of VDDA; the operating point put gl at 2.90 V at ss_cold and
     3.48 V at ff_cold against about 0.6 and 1.3 V in a read.  At wake only the replica's 0.25 uA
     sink brought it down, which took longer than the 1.8 us to SHR's fall, so the pull-down stayed
-    off and VCL rode high on its follower.  The benches missed it because ``offset`` measured
-    only the second read, ``wake_leaked`` set gl to VSS by ``.ic``, and ``startup`` read only the
-    column current.  Fix: a minimum switch on the rest line holds gl at VSS in power-down, below
+    off and VCL rode high on its follower.  The benches had not shown the cause: ``offset``
+    measured only the second read, ``wake_leaked`` set gl to VSS by ``.ic`` and its 64 mV at
+    ss_cold was put down to the level itself, and ``startup`` read only the column current.  Fix: a minimum switch on the rest line holds gl at VSS in power-down, below
     its operating point, from where the replica's PMOS diode charges it up at wake.  The first
     read's clamp level is now within 0.06 mV of a later read's at tt and 0.20 mV at worst
     (ss_hot) from either start state, the first read's offset sigma is 2.69 mV and the second's
-    2.30 mV over 30 samples at tt, and the first OUT after the supplies ramp is 0.1 to 1.6 mV from
+    2.30 mV over 30 samples at tt, and the first OUT after the supplies ramp is 0.1 to 2.7 mV from
     the second.  Wake-up stays at 316 ns (``wake``) and 379 ns (``wake_leaked``) at ss_cold, and the
     power-down current at 8.2 nA at ff_hot.  The first read still reads 0.4 to 4.0 mV above the
     second over those samples (1.0 mV at nominal tt): FD's soft reset from its 0.37 V rest level

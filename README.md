@@ -37,7 +37,7 @@ and a 1 uA reference current, and the column line carries 2 pF.
 ## Results
 
 The figures below come from a clean-clone run of `.ci/run` on this landing's design (it calls
-`make test`, wall time 1292 s against a 30-minute aim), in which `signoff run` ends in SIGNOFF PASS
+`make test`, wall time 1755 s against a 30-minute aim), in which `signoff run` ends in SIGNOFF PASS
 for `signoff/core.toml` and `signoff/buf.toml`, and in SIGNOFF OPEN for `signoff/column.toml`,
 whose only failures are the rows of `signoff/pending`.  The worst corner is given;
 `doc/datasheet.rst` has every corner.  Every whole-column bench simulates the extracted core
@@ -50,26 +50,27 @@ schematic", and its notes list the blocks that are not extracted.
 | current flatness, 0.4 to 1.5 V | 1 % max | 0.0021 % | ss_hot | extracted core and buffer | `sink_sweep` |
 | core current flatness, core alone | 1 % max | 0.0021 % | ss_hot | extracted core, bias schematic | `core_sweep` (`signoff/core.toml`) |
 | settling, 1 us after TX falls | 0.5 mV max | 0.18 mV | ff_hot | extracted core and buffer | `settle` |
-| wake-up after 100 us of power-down | 500 ns max | 313 ns | ss_cold | extracted core and buffer | `wake` |
-| wake-up after a long power-down (own row) | 500 ns max | 377 ns | ss_cold | extracted core and buffer | `wake_leaked` |
-| active current, VDDA + VDDPIX + VDDD + IREF | 20 uA max | 13.3 uA | tt | extracted core and buffer | `power` |
-| power-down current, 85 C, 3.6 V, every supply | 50 nA max | 7.8 nA | ff_hot | extracted core and buffer | `pd` |
-| test-path gain against pixel path | 2 % max | 0.15 % | ss_hot | extracted core and buffer | `testgain` |
-| offset at OUT, sigma of 30 samples | 3 mV max | 2.68 mV | tt | extracted core and buffer | `offset` |
+| wake-up after 100 us of power-down | 500 ns max | 316 ns | ss_cold | extracted core and buffer | `wake` |
+| wake-up after a long power-down, worse of two start states (own row) | 500 ns max | 379 ns | ss_cold | extracted core and buffer | `wake_leaked` |
+| active current, VDDA + VDDPIX + VDDD + IREF | 20 uA max | 13.5 uA | tt | extracted core and buffer | `power` |
+| power-down current, 85 C, 3.6 V, every supply | 50 nA max | 8.2 nA | ff_hot | extracted core and buffer | `pd` |
+| test-path gain against pixel path | 2 % max | 0.16 % | ss_hot | extracted core and buffer | `testgain` |
+| offset at OUT, sigma of 30 samples | 3 mV max | 2.30 mV | tt | extracted core and buffer | `offset` |
+| offset at OUT, first read after a long power-down, sigma of 30 samples (own row) | 3 mV max | 2.69 mV | tt | extracted core and buffer | `offset` |
 | read swing for a 0.7 V column step | 0.5 V min | 0.556 V | tt | extracted core and buffer | `read` |
 | read swing, same charge | 0.45 V min | 0.455 V | ss_hot | extracted core and buffer | `read` |
 | boost loop phase margin, 0.4 and 1.5 V | 55 deg min | 64.7 deg | ff_cold, 1.5 V | extracted core and buffer | `boost_loop` |
 | buffer phase margin, 1 pF | 60 deg min | 72.7 deg | ff_cold | extracted buffer | `buf_loop` |
 | buffer phase margin, drawn (`buf.limits.toml`) | 60 deg min | 72.7 deg | ff_cold | extracted buffer | `buf_loop` (`signoff/buf.toml`) |
-| first read after supply ramps | 1 % max | 7e-5 % | ff_hot | extracted core and buffer | `startup` |
+| column current of the first read after supply ramps | 1 % max | 6e-5 % | ff_hot | extracted core and buffer | `startup` |
 | model against the transistors, dark to a 0.4 V column | 2 mV max | 0.29 mV | ff_cold | model, extracted core and buffer | `model` |
 | read noise, estimate (stretch) | 500 uV max | 352 uV | ff_hot | schematic, .noise estimate of the real read path | `noise` |
-| test-path gain, finer (stretch) | 0.5 % max | 0.15 % | ss_hot | extracted core and buffer | `testgain` |
+| test-path gain, finer (stretch) | 0.5 % max | 0.16 % | ss_hot | extracted core and buffer | `testgain` |
 | SEL's gate to the column, dark level (own row) | 0.01 V/V max | 0.0059 V/V | ff_hot | pixel and bias schematics, extracted core and buffer | `pixel_paths` |
-| photo-response linearity, 5 to 100 % (own row, pending) | 1 % max | 1.015 %, unmet | ff_cold | extracted core and buffer | `photo` |
+| photo-response linearity, 5 to 100 % (own row, pending) | 1 % max | 1.023 %, unmet | ff_cold | extracted core and buffer | `photo` |
 | VDDA to VCL, DC to 1 MHz (own row, pending) | 0.003 V/V max | 0.878 V/V, unmet | ff_cold | bias schematic, extracted core and buffer | `clamp_rejection` |
-| clamp level of the first read after a long power-down (own row, pending) | 0.5 mV max | 64.3 mV, unmet | ss_cold | extracted core and buffer | `wake_leaked` |
-| supply rejection, VDDA and VDDD, 100 kHz and 1 MHz (own row, pending) | 0.03 V/V max | 0.874 V/V, unmet | tt | extracted core and buffer | `psrr` |
+| clamp level of the first read after a long power-down, worse of two start states (own row) | 0.5 mV max | 0.20 mV | ss_hot | extracted core and buffer | `wake_leaked` |
+| supply rejection, VDDA and VDDD, 100 kHz and 1 MHz (own row, pending) | 0.03 V/V max | 0.873 V/V, unmet | tt | extracted core and buffer | `psrr` |
 | supply rejection, VDDA and VDDD, 10 kHz (own row, pending) | 0.03 V/V max | 0.887 V/V, unmet | ff_hot | extracted core and buffer | `psrr_lf` |
 | supply rejection, VDDPIX, 100 kHz and 1 MHz (stretch) | 0.1 V/V max | 0.081 V/V | ff_cold | extracted core and buffer | `psrr` |
 | supply rejection, VDDPIX, 10 kHz (stretch) | 0.1 V/V max | 0.0076 V/V | ff_hot | extracted core and buffer | `psrr_lf` |
@@ -91,11 +92,11 @@ and the read noise of the `noise` estimate (schematic) over the line's slope.
 
 | corner | conversion gain (uV/e-) | linearity error (%) | charge kept (e-) | saturation (ke-) | read noise (uV) | read noise (e-) | dynamic range (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 22.2 | 0.46 | 1,184 | 60.1 | 318 | 14.3 | 72.5 |
-| ss_cold | 18.3 | 0.41 | 1,082 | 54.3 | 299 | 16.3 | 70.4 |
-| ss_hot | 18.1 | 0.66 | 1,083 | 60.2 | 340 | 18.8 | 70.1 |
-| ff_cold | 27.4 | 1.02 | 1,339 | 59.9 | 310 | 11.3 | 74.5 |
-| ff_hot | 26.8 | 0.50 | 1,186 | 65.1 | 352 | 13.1 | 73.9 |
+| tt | 22.2 | 0.46 | 1,185 | 60.1 | 318 | 14.3 | 72.5 |
+| ss_cold | 18.3 | 0.41 | 1,084 | 54.3 | 299 | 16.3 | 70.4 |
+| ss_hot | 18.1 | 0.66 | 1,084 | 60.2 | 340 | 18.8 | 70.1 |
+| ff_cold | 27.4 | 1.02 | 1,339 | 60.2 | 310 | 11.3 | 74.5 |
+| ff_hot | 26.8 | 0.50 | 1,186 | 65.3 | 352 | 13.1 | 73.9 |
 
 The `noise` bench also prints the noise in electrons from its own small-signal conversion gain
 (FD's capacitance of 3.2 to 4.8 fF read by an AC probe), which is 15 to 21 % above the measured
@@ -105,11 +106,11 @@ and reference (211 to 241 uV) and the buffer (149 to 180 uV).  Holding IBN from 
 which would freeze the reference's and M0's noise for the CDS to cancel, would take the total to
 237 to 280 uV (`vn_held_uv`).
 
-Outside CI, `make offset100` gives an offset sigma of 2.38 mV over 100 samples at tt (extracted
-core and buffer; the samples lie 3.2 to 14.5 mV above the fixed clamp level, around the dark
-read's own offset of about 9 mV that the model takes as `out_offset`), and `make crossings` held
-every row at the four
-crossings of `doc/crossings.rst`, both on this landing's design.  `make crossings` exits with an
+Outside CI, `make offset100` gives an offset sigma of 2.36 mV over 100 samples at tt on this
+landing's design (extracted core and buffer; the samples lie 3.9 to 13.7 mV above the fixed clamp
+level, around the dark read's own offset of about 9 mV that the model takes as `out_offset`), and
+2.77 mV on the first read after a long power-down (4.4 to 17.6 mV).  `make crossings` held every
+row at the four crossings of `doc/crossings.rst`, also on this landing's design.  It exits with an
 error there, since signoff also holds the read to the typical corner's 0.5 V, which the slow
 crossings miss (0.466 V at the lowest); the every-corner 0.45 V holds.
 
@@ -117,14 +118,15 @@ The sequencer serves every column of an array, so it is not in the column's curr
 Its flow bench prints its own figures from OpenSTA's default switching activity at 5 MHz: 14 to
 16 uA active, and 0.6 uA standby at the slow library's 100 C (0.8 nA at the fast one's -40 C).
 
-In this landing the pixel's drains moved to VDDPIX and its select devices became native
-nfet_05v0_nvt (finding H3), the buffer's mirror was widened for a higher input range, the bench
-photodiode now empties to a margin above the transfer gate's barrier (G3, H1) with a
-photo-response bench, and the noise estimate runs on the real read path (G2).  The read swing at
-ss_hot is 0.455 V against 0.45 V with the new photodiode's bright charge.  The clamp level is
-still VDDA less a gate-source voltage: three attempts at one referred to VSS are recorded (see the
-design failures), so the clamp rejection, the first-read clamp level and the supply rejection
-rows stand in `signoff/pending`, with the photo-response linearity at ff_cold.
+In this landing the clamp driver's pull-down gate is held at VSS in power-down (finding J1), so
+the first read after a long power-down or after power-up clamps where later reads clamp.  The
+project's rows `offset_first_read` and `clamp_level_wake` judge the first read from the DC
+operating point with every control low, the state that a power-down of unbounded length leaves,
+and a planted fault that removes the new switch fails `clamp_level_wake`.  The read swing at
+ss_hot is 0.455 V against 0.45 V.  The clamp level is still VDDA less a gate-source voltage:
+three attempts at one referred to VSS are recorded (see the design failures), so the clamp
+rejection and the supply rejection rows stand in `signoff/pending`, with the photo-response
+linearity at ff_cold.
 
 ## Use
 
@@ -173,6 +175,7 @@ kit's models.
 | VTEST | input | test pixel level |
 | PD | inout | photodiode of the array pixel |
 | COL | inout | column line |
+| COLS | inout | the sink's end of the column line, joined to COL |
 | OUT | output | buffered CDS output |
 | VCL | output | clamp level |
 | EN_I, SEL_I, RST_I, TX_I, SELT_I, RSTT_I, SHR_I, SHS_I | input | sequencer outputs at VDDD levels |
@@ -260,12 +263,13 @@ kept at every corner.
 
 In the compatibility mode that signoff runs ngspice in, the operating point of the decks with the
 sequencer in the loop fails at some corners, and ngspice starts the transient from its fallback
-instead.  In the CI run this was so for `read`, `settle`, `wake`, `wake_leaked` and `testgain` at
-ss_cold and ff_cold (`testgain` at tt too), for `psrr` and `psrr_lf` at tt, ss_cold and ff_cold,
-and for 2 of the 30 `offset` samples; signoff notes each bench.  `read`, `offset`, `testgain`,
-`wake`, `psrr` and `psrr_lf` begin with a read that is not measured, in which the fallback's
-nodes settle.  `settle` and `wake_leaked` measure their first read from the fallback's state
-(`wake_leaked` with its held gates set to VSS).
+instead.  In the CI run this was so for `read`, `settle`, `wake` and `photo` at ss_cold and
+ff_cold, for `testgain`, `wake_leaked`, `psrr` and `psrr_lf` at tt, ss_cold and ff_cold, and for 2
+of the 30 `offset` samples; signoff notes each bench.  `read`, `testgain`, `wake`, `psrr` and
+`psrr_lf` begin with a read that is not measured, in which the fallback's nodes settle.  Where
+they fall back, `settle`, both columns of `wake_leaked` (one of them with its held gates set on
+their rails) and the first-read figure of those 2 `offset` samples start their first read from
+the fallback's state instead of the power-down operating point.
 
 With gmin at 1e-15 S, FD leaks about 0.036 mV/us at the column at ff_hot.  The settling figure
 holds it, since its final value is taken 5 us after TX falls.
@@ -280,5 +284,13 @@ A level built on threshold differences inside a loop reached 0.018 to 0.026 V/V 
 with a larger output stage it clamped the first read after a long power-down within 0.1 mV, but
 its PMOS pull-up injects VDDA in proportion to the output current, and it failed the offset and
 wake-up rows.  The clamp's own load couples VDDA into VCL at 1 MHz as well, so a driver that meets
-0.003 V/V must stay under about 20 kOhm there.  The supply rejection rows, the clamp rejection row
-and the first-read clamp level row stand in `signoff/pending`.  VDDD's ripple moves OUT by less than 0.001 V/V.
+0.003 V/V must stay under about 20 kOhm there.  The supply rejection rows and the clamp rejection
+row stand in `signoff/pending`.  VDDD's ripple moves OUT by less than 0.001 V/V.
+
+The first read after a long power-down clamps within 0.2 mV of a later read at every corner
+(`wake_leaked`), but its dark OUT still reads 0.4 to 4.0 mV above the second read's over the 30
+samples at tt (`offset`, 1.0 mV at nominal tt): FD's soft reset from the 0.37 V at which it rests
+in power-down at tt ends about 20 mV lower than after a dark read, and FD rises more while TX is open.
+After the supplies ramp in either order, the first dark read's OUT lies 0.1 to 2.7 mV from the
+second's (`startup`, every corner, worst at ss_hot); the start-up row judges the column current
+only, and the datasheet tables the OUT figures.
