@@ -158,16 +158,9 @@ def figure_settle(folder):
     return {"err_mv": err * 1e3, "step_v": step, "drift_mv_per_us": drift * 1e3}
 
 
-def figure_wake(folder, name="wake", read=2, clamp_level=True, later_read=None, lane=""):
-    """Wake-up of a read's column current and, as asked, its clamp level.
-
-    lane is the suffix of a second column's waveforms (i_col_op and vcl_op for lane "_op").
-    """
-    current, vcl = f"i_col{lane}", f"vcl{lane}"
-    names = [current, "en_i", "shs_i"] + ([vcl, "shr_i"] if clamp_level or later_read else [])
-    t, c = load(folder / f"{name}.txt", names)
-    vddd = vddd_level()
-    half = 0.5 * vddd
+def wake_figures(t, c, current, vcl, read, clamp_level=False, later_read=None):
+    """Wake-up of a read's column current (waveform current) and, as asked, its clamp level (vcl)."""
+    half = 0.5 * vddd_level()
     t_en = crossing(t, c["en_i"], half, rising=True, nth=read)
     t_final = crossing(t, c["shs_i"], half, rising=False, after=t_en)
     t_wake = time_to_stay(t, c[current], t_en, t_final, 0.01)
@@ -190,11 +183,17 @@ def figure_wake(folder, name="wake", read=2, clamp_level=True, later_read=None, 
     return figures
 
 
+def figure_wake(folder):
+    t, c = load(folder / "wake.txt", ["i_col", "vcl", "en_i", "shr_i", "shs_i"])
+    return wake_figures(t, c, "i_col", "vcl", 2, clamp_level=True)
+
+
 def figure_wake_leaked(folder):
     """The first read of two columns, one from held gates set to their rails and one from the DC
     operating point of a power-down; each figure is the worse of the two."""
-    held = figure_wake(folder, "wake_leaked", 1, clamp_level=False, later_read=2)
-    op = figure_wake(folder, "wake_leaked", 1, clamp_level=False, later_read=2, lane="_op")
+    t, c = load(folder / "wake_leaked.txt", ["i_col", "vcl", "i_col_op", "vcl_op", "en_i", "shr_i", "shs_i"])
+    held = wake_figures(t, c, "i_col", "vcl", 1, later_read=2)
+    op = wake_figures(t, c, "i_col_op", "vcl_op", 1, later_read=2)
     figures = {"t_ns": max(held["t_ns"], op["t_ns"]),
                "vcl_first_mv": max(held["vcl_first_mv"], op["vcl_first_mv"])}
     for state, lane in (("held", held), ("op", op)):

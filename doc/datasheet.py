@@ -20,8 +20,6 @@ CONFIGS = ("column", "core", "buf")
 LIMITS = [ROOT / "signoff" / f"{name}.limits.toml" for name in CONFIGS]
 OWN = ROOT / "signoff" / "column.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-SAMPLES = {"offset": re.compile(r"offset tt mismatch: .*\bvos_mv=(\S+)\.\.(\S+)\(sigma ([0-9.]+)\)"),
-           "offset_first_read": re.compile(r"offset tt mismatch: .*\bvos_first_mv=(\S+)\.\.(\S+)\(sigma ([0-9.]+)\)")}
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 DRAWN = "extracted core and buffer, the other blocks from their schematics"
 BENCH_SOURCES = {
@@ -113,14 +111,14 @@ def echoed(path, names):
     return found
 
 
-def offset100(log_path, row):
-    """The sigma of a row's figure in the 100-sample offset run, or the reason there is none."""
+def offset100(log_path, figure):
+    """The sigma of one of the offset bench's figures in its 100-sample run, or the reason there is none."""
     path = Path(log_path)
     if not path.exists():
         return "The 100-sample run (``make offset100``) has not been made for this datasheet."
-    found = SAMPLES[row].search(path.read_text())
+    found = re.search(rf"offset tt mismatch: .*\b{figure}=(\S+)\.\.(\S+)\(sigma ([0-9.]+)\)", path.read_text())
     if not found:
-        raise SystemExit(f"{path}: no {row} figure in the 100-sample log")
+        raise SystemExit(f"{path}: no {figure} figure in the 100-sample log")
     low, high, sigma = found.groups()
     return (f"Over 100 samples at tt (``make offset100``, core and buffer extracted) the sigma is {sigma} mV, "
             f"and the samples lie from {float(low):.2f} to {float(high):.2f} mV from the fixed clamp level.")
@@ -288,8 +286,8 @@ def main(folder, offset_log, target):
             source = BENCH_SOURCES.get(bench_of(row), SOURCES.get(record["netlist"], record["netlist"]))
             body.append([record["where"], shown, source])
         lines += table(["Corner", f"Figure ({unit or 'count'})", "Source"], body)
-        if row["name"] in SAMPLES:
-            lines += [offset100(offset_log, row["name"]), ""]
+        if bench_of(row) == "offset":
+            lines += [offset100(offset_log, row["figure"].split(".")[1]), ""]
     lines += (photo_section(folder) + startup_section(folder) + ripple_section(folder) + area_section(folder)
               + sequencer_section(folder) + curves_section())
     Path(target).write_text("\n".join(lines))
